@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+"""Comparator noise from the .noise run, cross-checked against the integration charge (an estimate)."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+# The cross-check takes gamma from the .noise density at the band edge, so the two figures
+# differ only by the flicker noise inside the band and by the transient tail current
+# against the current at the .noise bias. Both stay within about 15% when the bias and the
+# bandwidth are right. A band cut at the wrong frequency is off by sqrt(f_wrong/f_right),
+# for example 1.8 for a run stopped at 1 GHz instead of 3.3 GHz, so a factor of 1.3 either
+# way separates the two.
+TOLERANCE = 1.3
+
+NAMES = ["latch_vth", "id", "gm", "tint", "qint", "noise_rms", "density"]
+CASES = {"high": "1.18 V", "low": "0.6 V"}
+
+
+def fail(message):
+    print(f"comparator_noise_post: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def read_values(log):
+    values = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = re.match(r"\s*([a-z_]+)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            continue
+        try:
+            values[match[1]] = float(match[2])
+        except ValueError:
+            fail(f"'{line.strip()}' in {log} is not a number")
+    return values
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        fail("SIGNOFF_DIR is not set")
+    log = Path(folder, "run.log")
+    if not log.is_file():
+        fail(f"{log} is missing")
+    temperature = os.environ.get("SIGNOFF_TEMP")
+    if temperature is None:
+        fail("SIGNOFF_TEMP is not set")
+    thermal_voltage = BOLTZMANN * (float(temperature) + 273.15) / CHARGE
+
+    values = read_values(log)
+    noise = {}
+    for case, common_mode in CASES.items():
+        wanted = ["latch_vth"] + [f"{name}_{case}" for name in NAMES[1:]]
+        missing = [name for name in wanted if name not in values]
+        if missing:
+            fail(f"the deck printed no {', '.join(missing)} ({common_mode} CM)")
+        drain_current, gm, tint, qint, noise_rms, density = (values[f"{name}_{case}"] for name in NAMES[1:])
+        if min(drain_current, gm, tint, qint, noise_rms, density) <= 0:
+            fail(f"non-positive bias, time, charge or noise at {common_mode} CM: " +
+                 ", ".join(f"{name}_{case} = {values[f'{name}_{case}']:g}" for name in NAMES[1:]))
+
+        # slope factor from gm/ID, gamma from the white floor at the band edge
+        slope = 1 / (thermal_voltage * gm / drain_current)
+        gamma = density ** 2 * gm / (8 * BOLTZMANN * (float(temperature) + 273.15))
+        check = 2 * thermal_voltage * math.sqrt(gamma * slope * CHARGE / qint)
+
+        print(f"noise_{case}_cm_mv = {noise_rms * 1e3:.5g}")
+        print(f"check_{case}_cm_mv = {check * 1e3:.5g}")
+        print(f"qint_{case}_cm_fc = {qint * 1e15:.5g}")
+        print(f"tint_{case}_cm_ns = {tint * 1e9:.5g}")
+        print(f"gm_over_id_{case}_cm = {gm / drain_current:.5g}")
+        print(f"gamma_{case}_cm = {gamma:.4g}")
+
+        ratio = noise_rms / check
+        if not 1 / TOLERANCE <= ratio <= TOLERANCE:
+            fail(f".noise gives {noise_rms * 1e3:.4g} mV and the charge formula {check * 1e3:.4g} mV at "
+                 f"{common_mode} CM, a ratio of {ratio:.3g} outside 1/{TOLERANCE} to {TOLERANCE}")
+        noise[case] = noise_rms
+
+    print(f"noise_mv = {max(noise.values()) * 1e3:.5g}")
+
+
+if __name__ == "__main__":
+    main()

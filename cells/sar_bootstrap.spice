@@ -1,0 +1,37 @@
+* sar_bootstrap: bootstrapped NMOS top-plate switch, one side
+.subckt sar_bootstrap VDD VSS SAMPLE VIN VTOP
+
+* sample inverter
+XMPI SAMPLE_N SAMPLE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNI SAMPLE_N SAMPLE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* boot capacitor, charged to VDD while SAMPLE is low
+XCB BOOT BOTTOM sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mult=1
+XMPC VDD GATE BOOT BOOT sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMNB BOTTOM RELEASE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* delayed release of the bottom plate
+* XMNB lets go of BOTTOM about 1 ns after SAMPLE rises, once GATE is up. Released together
+* with the gate drive, BOTTOM floats while GATE draws its charge from BOOT, and at ff_hot
+* it dipped to -0.66 V. Only the rising edge of SAMPLE is delayed.
+XMPD DELAY SAMPLE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMND DELAY SAMPLE_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMCD VSS DELAY VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMPR RELEASE DELAY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMNR RELEASE DELAY VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* gate drive in track
+XMPG GATE HOLD BOOT BOOT sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNX HOLD SAMPLE BOTTOM VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XMNXG HOLD GATE BOTTOM VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XMPX HOLD SAMPLE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMNIN BOTTOM GATE VIN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* gate pull-down in hold
+* The cascode with its gate at VDD keeps VIN + VDD off the lower device.
+XMNG GATE VDD PULL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMNGD PULL SAMPLE_N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* switch
+XMSW VTOP GATE VIN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 as=5.8 ad=2.9 ps=21.16 pd=10.58
+.ends

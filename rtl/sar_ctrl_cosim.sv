@@ -1,0 +1,31 @@
+// ngspice d_cosim shell around sar_ctrl. The code model connects ports by position, so it gets
+// one input and one output vector. Its output vector must stay within 32 bits, because ngspice 45
+// hangs at the first time step with 33 or more, so CODE is logged rather than bridged.
+`timescale 1ns / 1ps
+
+module sar_ctrl_cosim (
+    input  logic [2:0]  digital_in,   // clk rst_n comp
+    output logic [23:0] digital_out   // sample ctrl_p[10:0] ctrl_n[10:0] valid
+);
+
+  logic        sample, valid;
+  logic [10:0] ctrl_p, ctrl_n;
+  logic [9:0]  code;
+
+  sar_ctrl controller (
+      .clk   (digital_in[2]),
+      .rst_n (digital_in[1]),
+      .comp  (digital_in[0]),
+      .sample(sample),
+      .ctrl_p(ctrl_p),
+      .ctrl_n(ctrl_n),
+      .code  (code),
+      .valid (valid)
+  );
+
+  assign digital_out = {sample, ctrl_p, ctrl_n, valid};
+
+  // code log for the benches' post scripts
+  always @(posedge valid) $display("sar_ctrl: time_ns=%0.3f code=%0d", $realtime, code);
+
+endmodule

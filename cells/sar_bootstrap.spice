@@ -6,6 +6,8 @@ XMPI SAMPLE_N SAMPLE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 
 XMNI SAMPLE_N SAMPLE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * boot capacitor, charged to VDD while SAMPLE is low
+* 16 x 16 um (about 0.57 pF) against about 40 fF on GATE gives V_GS of 0.91 to 0.94 VDD.
+* The metal3 bottom plate (c1) goes to BOTTOM, which is always driven.
 XCB BOOT BOTTOM sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mult=1
 XMPC VDD GATE BOOT BOOT sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMNB BOTTOM RELEASE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -21,6 +23,7 @@ XMPR RELEASE DELAY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps
 XMNR RELEASE DELAY VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * gate drive in track
+* XMPG is kept at 2 um so that GATE rises in about 0.5 ns, a current that XMNB can hold.
 XMPG GATE HOLD BOOT BOOT sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMNX HOLD SAMPLE BOTTOM VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XMNXG HOLD GATE BOTTOM VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
@@ -28,10 +31,13 @@ XMPX HOLD SAMPLE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2
 XMNIN BOTTOM GATE VIN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * gate pull-down in hold
-* The cascode with its gate at VDD keeps VIN + VDD off the lower device.
+* The cascode with its gate at VDD keeps VIN + VDD off the lower device. Both are wide so
+* that GATE falls in well under 1 ns and the sampling instant hardly moves with VIN.
 XMNG GATE VDD PULL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMNGD PULL SAMPLE_N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * switch
+* 20 um in two fingers, drain shared on VTOP: R_on 41 to 53 ohm at ss_cold, 10 to 13 fF on
+* VTOP. Minimum length leaks least at ff_hot because of the kit's reverse short-channel effect.
 XMSW VTOP GATE VIN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 as=5.8 ad=2.9 ps=21.16 pd=10.58
 .ends

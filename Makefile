@@ -3,9 +3,14 @@
 BUILD := build
 IVERILOG := iverilog -g2012
 
-.PHONY: all controller test converter signoff clean
+.PHONY: all setup controller test converter clean
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: controller
+
+setup: controller
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
 controller: $(BUILD)/sar_ctrl.vvp
 
@@ -13,12 +18,12 @@ $(BUILD)/sar_ctrl.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 	mkdir -p $(BUILD)
 	$(IVERILOG) -o $@ $^
 
-converter: controller
+converter: setup
 	signoff sim signoff/sar_adc.toml converter --corner tt
 
-test: controller
+test: setup
 	python3 -m pytest -q tests
-	signoff run signoff/sar_adc.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -36,10 +36,14 @@ CQ_LOW q_low 0 5f
 XQBUF_LOW q_low 0 0 vdd vdd q_buf_low sky130_fd_sc_hd__buf_2
 
 * Latch threshold
-* A diode-connected copy of the latch NMOS at 100 nA per square gives the gate-source
+* A diode-connected copy of the latch NMOS at about 30 nA per square gives the gate-source
 * voltage at which the latch takes over from the integration.
-XVTH vth vth 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XVTH vth vth 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 IVTH vdd vth 200n
+
+* Start both SR latches from a known state, because a latch left metastable by the operating
+* point resolves during the first integration and kicks the comparator outputs.
+.ic v(q_high)=0 v(q_low)=0
 
 * Noise copies in the integration phase
 * CLK is held low, so the tail conducts, and both outputs are held at VDD, so the latch
@@ -87,7 +91,8 @@ print gm_high gm_low
 
 * integration time and charge
 * T_int runs from the CLK edge at the cell until the integrating nodes sit one latch
-* threshold below the outputs. Q_int is half the tail charge over that time.
+* threshold below the outputs. Q_int is half the tail charge over that time, after the
+* comparator's bias current, taken over the nanosecond before the clock source moves, is removed.
 tran 5p 40n
 let half = const.supply/2
 let gap_high = (v(outp_high) + v(outn_high))/2 - (v(xhigh.int_p) + v(xhigh.int_n))/2
@@ -96,12 +101,14 @@ meas tran edge_high when v(clk_high)=$&half fall=1
 meas tran edge_low when v(clk_low)=$&half fall=1
 meas tran fire_high when gap_high=$threshold rise=1 from=$&edge_high
 meas tran fire_low when gap_low=$threshold rise=1 from=$&edge_low
+meas tran idle_high avg i(vss_high) from=1n to=2n
+meas tran idle_low avg i(vss_low) from=1n to=2n
 meas tran tail_charge_high integ i(vss_high) from=$&edge_high to=$&fire_high
 meas tran tail_charge_low integ i(vss_low) from=$&edge_low to=$&fire_low
 let tint_high = fire_high - edge_high
 let tint_low = fire_low - edge_low
-let qint_high = tail_charge_high/2
-let qint_low = tail_charge_low/2
+let qint_high = (tail_charge_high - idle_high*tint_high)/2
+let qint_low = (tail_charge_low - idle_low*tint_low)/2
 print tint_high tint_low qint_high qint_low
 let fstop_high = 1/(2*tint_high)
 let fstop_low = 1/(2*tint_low)

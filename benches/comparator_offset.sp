@@ -24,6 +24,10 @@ XLATCH vdd 0 outn outp q qb sar_latch
 CQ q 0 5f
 XQBUF q 0 0 vdd vdd q_buf sky130_fd_sc_hd__buf_2
 
+* Start the SR latch from a known state, because a latch left metastable by the operating
+* point resolves during the decision and kicks the comparator outputs.
+.ic v(q)=0
+
 * Bisect the input for each CM with one decision a transient. Every transient starts
 * from a fresh operating point, so no decision carries over into the next. The clock
 * stays low for 150 ns because near the flip point the decision is slow at 0.6 V CM,

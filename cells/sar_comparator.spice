@@ -5,26 +5,45 @@
 XCLKP clk_n CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XCLKN clk_n CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
+* bias
+* Two long PMOS feed two diodes with 0.3 to 0.9 uA each. The body diode is wide, so it sits in
+* weak inversion and its voltage rises at cold, where the pair needs it most.
+XREFTP tail_bias VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XREFTN tail_bias tail_bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XREFBP body_bias VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XREFBN body_bias body_bias VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58
+
+* bias decoupling
+* The tail bias must hold within a few mV when the tail switch closes, otherwise the tail current
+* at the start of integration differs from the bias point that the noise bench uses.
+XDECT VDD tail_bias VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=12 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XDECB VDD body_bias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
 * tail
-* Long and narrow so that it limits the current near 1.18 V CM and keeps the pair in moderate inversion.
-XTAIL tail clk_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* A switch above a current source. The source runs in weak inversion, so at 0.6 V CM it costs the
+* pair little headroom, and it limits the current near 1.18 V CM, where it keeps the pair out of
+* strong inversion.
+XSWITCH tail clk_n sink VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XTAIL sink tail_bias VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58
 
 * input pair
-* 4 um2 each for offset, kept to nfet_01v8 because the kit's lvt device carries no mismatch model.
-XINP int_p INP tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XINN int_n INN tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* 8 um2 each for offset, kept to nfet_01v8 because the kit's lvt device carries no mismatch model.
+* The pair sits in its own p-well over deep n-well, and its body is forward biased by 0.38 to 0.56 V,
+* so that it still decides 1 mV within 20 ns at 0.6 V CM at ss and -40 C.
+XINP int_p INP tail body_bias sky130_fd_pr__nfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XINN int_n INN tail body_bias sky130_fd_pr__nfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
 * integration capacitance
-* MIM capacitors set the integration charge, and with it the noise. They return to VDD,
-* so that the tail charge shows in the VSS pin and nothing else does.
-XCAPP int_p VDD sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XCAPN int_n VDD sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* MIM capacitors set the integration charge, and with it the noise. They return to VDD, so that
+* apart from the steady bias current only the tail charge shows in the VSS pin.
+XCAPP int_p VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCAPN int_n VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * latch
-XLATNN OUTN OUTP int_p VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XLATNP OUTP OUTN int_n VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XLATPN OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XLATPP OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XLATNN OUTN OUTP int_p VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XLATNP OUTP OUTN int_n VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XLATPN OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XLATPP OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * precharge
 XPREON OUTN clk_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58

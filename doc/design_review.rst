@@ -4,7 +4,7 @@ Design review findings
 The plan was reviewed before any design work by readers who had only the specification and the
 plan. They worked concrete cases by hand and in numpy and ran no circuit simulation. The table
 keeps each finding with its failing case, its severity, the fix now in the design, and the run
-that covers it. A second reading of the plan added R8.
+that covers it. A second reading of the plan added R8, and R9 records a change made during design.
 
 .. list-table::
    :header-rows: 1
@@ -70,3 +70,13 @@ that covers it. A second reading of the plan added R8.
        and fails when the result and 2 U_T sqrt(gamma n q / Q_int) differ by more than a factor
        of 1.3.
      - comparator_noise bench, whose post script exits with an error outside that tolerance.
+   * - R9
+     - At ss_cold and 0.6 V CM the planned NMOS pair is deep in subthreshold and the first
+       comparison of a conversion does not resolve 1 mV within half a clock.
+     - medium
+     - The input pair sits in an isolated p-well whose bias generator forward-biases it by 0.38
+       to 0.56 V, and the tail is a clocked switch above a weak-inversion current source. The
+       parasitic vertical NPN of that well is not in the kit's models and must be checked when
+       the comparator is drawn.
+     - dc_codes at ss_cold (converter bench). The 1 mV decision time itself was measured
+       outside CI only, as 19.5 ns at ss_cold and 0.6 V CM.

@@ -34,3 +34,21 @@ A first delay used a long weak NMOS that drove the release node directly. Its ga
 
 ## Post scripts could not import the measurement package
 Run as `python3 benches/NAME_post.py`, Python puts `benches/` on the path and not the project root. The post scripts put the root on `sys.path` first.
+
+## Comparator made no decision at 0.6 V CM at ss_cold
+The first comparator (nfet_01v8 pair, long narrow tail) made no decision within 60 ns at 1 or 10 mV of input at 0.6 V CM, ss and -40 C, and took about 50 ns at 100 mV. The pair was deep in subthreshold and the tail starved it. Comparison 1 of every conversion is made at 0.6 V CM with half a clock to resolve. The pair now sits in its own p-well held 0.38 to 0.56 V above VSS by a small bias generator, highest at cold, and the tail is a wide clocked switch above a weak-inversion current source. It decides 1 mV in 19.5 ns there.
+
+## Plain switch tail starved the pair, wide switch tail broke the noise bench
+With a plain switch tail (0.5/1 or 0.5/0.5) the pair still took 26 to 41 ns at 0.6 V CM with the body bias, because the switch's drop costs the pair exponentially in weak inversion. A wide switch alone let the current run away at 1.18 V CM and pushed the held pair of the noise bench into triode (gm/I_D read 0.03 to 1.3). The current-limited tail fixes both.
+
+## SR latch metastable at time zero
+An SR latch left metastable by the operating point resolved during the first integration and kicked the comparator outputs by up to 130 mV, so that decision was wrong. The benches start the latch from a known state and measure after two earlier clock cycles.
+
+## SR latch loaded the comparator unequally
+With the input device on top of each NAND stack, the comparator outputs took an asymmetric kick of about 6 mV at the clock edge, and 1 mV decisions at ff_hot came out wrong in an intermediate design. The input device now sits next to VSS, so the load does not depend on the stored state.
+
+## Tail bias kicked by the tail switch
+The tail bias jumped 48 mV when the switch closed, so integration began at 1.5 to 2 times the bias-point current and .noise read 1.3 to 1.4 times the charge formula. A 12/12 um PMOS decoupling capacitor on the tail bias brought the ratio to 1.15 to 1.21.
+
+## Bias current counted as integration charge
+The comparator's bias generator draws 0.6 to 1.9 uA through VSS all the time, which inflated Q_int. The noise bench subtracts the steady current measured just before the clock edge.

@@ -3,7 +3,11 @@
 BUILD := build
 IVERILOG := iverilog -g2012
 
-.PHONY: all setup controller test converter clean
+.PHONY: all setup controller layout layout-png test converter crossings mismatch clean
+
+LAYOUT_CELLS := sar_comparator sar_latch sar_bootstrap
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -18,12 +22,45 @@ $(BUILD)/sar_ctrl.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 	mkdir -p $(BUILD)
 	$(IVERILOG) -o $@ $^
 
+# Each script writes build/layout/CELL.gds itself. Magic in batch mode exits 0 after a Tcl
+# error, so the old GDS is removed first and a missing one fails the target.
+layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl cells/%.spice
+	mkdir -p $(BUILD)/layout
+	rm -f $@
+	$(MAGIC) layout/$*.tcl </dev/null
+	test -s $@
+
+# The committed pictures in doc/layout are made from the built GDS by this target.
+layout-png: layout
+	python3 layout/render.py $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+
 converter: setup
 	signoff sim signoff/sar_adc.toml converter --corner tt
 
-test: setup
+# Every configuration's sign-off starts at once, so that the drawn cells' configurations run
+# beside the tone, which is the critical path. Each log is printed when all have ended.
+test: setup layout
 	python3 -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@started=$$(date +%s); mkdir -p $(BUILD)/logs; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat $(BUILD)/logs/$$(basename $$config .toml).log; echo; done; \
+	echo "sign-off wall time: $$(( $$(date +%s) - started )) s"; \
+	exit $$status
+
+# Outside CI: each block's shortest bench at the crossings of the ranges (doc/crossings.md),
+# and the converter at typical over 8 fixed mismatch seeds (doc/mismatch.md).
+crossings: setup layout
+	signoff run signoff/sweeps/crossings.toml
+
+mismatch: setup layout
+	rm -rf $(BUILD)/mismatch
+	signoff sim signoff/sar_adc.toml converter --corner tt --samples 8 --out $(BUILD)/mismatch
+	python3 benches/mismatch_table.py $(BUILD)/mismatch/spec/converter > doc/mismatch.md
 
 clean:
 	rm -rf $(BUILD)

@@ -3,9 +3,13 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
+
+# The post script starts from the project root, but Python puts benches/ on the path.
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from sarmeas import logs  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -18,51 +22,24 @@ CHARGE = 1.602176634e-19
 # way separates the two.
 TOLERANCE = 1.3
 
-NAMES = ["latch_vth", "id", "gm", "tint", "qint", "noise_rms", "density"]
+NAMES = ["id", "gm", "tint", "qint", "noise_rms", "density"]
 CASES = {"high": "1.18 V", "low": "0.6 V"}
 
 
-def fail(message):
-    print(f"comparator_noise_post: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def read_values(log):
-    values = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = re.match(r"\s*([a-z_]+)\s*=\s*(\S+)\s*$", line)
-        if not match:
-            continue
-        try:
-            values[match[1]] = float(match[2])
-        except ValueError:
-            fail(f"'{line.strip()}' in {log} is not a number")
-    return values
-
-
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        fail("SIGNOFF_DIR is not set")
-    log = Path(folder, "run.log")
-    if not log.is_file():
-        fail(f"{log} is missing")
+    text = logs.read_log(logs.run_folder() / "run.log")
     temperature = os.environ.get("SIGNOFF_TEMP")
     if temperature is None:
-        fail("SIGNOFF_TEMP is not set")
+        raise logs.RunError("SIGNOFF_TEMP is not set")
     thermal_voltage = BOLTZMANN * (float(temperature) + 273.15) / CHARGE
 
-    values = read_values(log)
     noise = {}
     for case, common_mode in CASES.items():
-        wanted = ["latch_vth"] + [f"{name}_{case}" for name in NAMES[1:]]
-        missing = [name for name in wanted if name not in values]
-        if missing:
-            fail(f"the deck printed no {', '.join(missing)} ({common_mode} CM)")
-        drain_current, gm, tint, qint, noise_rms, density = (values[f"{name}_{case}"] for name in NAMES[1:])
+        wanted = [f"{name}_{case}" for name in NAMES]
+        drain_current, gm, tint, qint, noise_rms, density = logs.values(text, wanted)
         if min(drain_current, gm, tint, qint, noise_rms, density) <= 0:
-            fail(f"non-positive bias, time, charge or noise at {common_mode} CM: " +
-                 ", ".join(f"{name}_{case} = {values[f'{name}_{case}']:g}" for name in NAMES[1:]))
+            raise logs.RunError(f"non-positive bias, time, charge or noise at {common_mode} CM: " + ", ".join(
+                f"{name} = {value:g}" for name, value in zip(wanted, (drain_current, gm, tint, qint, noise_rms, density))))
 
         # slope factor from gm/ID, gamma from the white floor at the band edge
         slope = 1 / (thermal_voltage * gm / drain_current)
@@ -78,12 +55,15 @@ def main():
 
         ratio = noise_rms / check
         if not 1 / TOLERANCE <= ratio <= TOLERANCE:
-            fail(f".noise gives {noise_rms * 1e3:.4g} mV and the charge formula {check * 1e3:.4g} mV at "
-                 f"{common_mode} CM, a ratio of {ratio:.3g} outside 1/{TOLERANCE} to {TOLERANCE}")
+            raise logs.RunError(f".noise gives {noise_rms * 1e3:.4g} mV and the charge formula {check * 1e3:.4g} mV at "
+                                f"{common_mode} CM, a ratio of {ratio:.3g} outside 1/{TOLERANCE} to {TOLERANCE}")
         noise[case] = noise_rms
 
     print(f"noise_mv = {max(noise.values()) * 1e3:.5g}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except ValueError as error:
+        raise SystemExit(f"comparator_noise_post: {error}")

@@ -1,7 +1,4 @@
-* comparator_offset: untrimmed input offset of one mismatch sample at 1.18 V and 0.6 V input CM
-
-* Ask for the kit's mismatch models.
-.param mc_mm_switch=1
+* comparator_offset: input offset at 1.18 V and 0.6 V input CM, of one mismatch sample or of the nominal cell
 
 .param vin=0 cm=1.18
 .csparam supply={vdd}

@@ -1,6 +1,5 @@
 """Endpoint figures of the converter bench from its run log."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -12,11 +11,11 @@ CONVERSIONS = 7
 
 
 def main():
-    text = logs.read_log(Path(os.environ["SIGNOFF_DIR"]) / "run.log")
+    text = logs.read_log(logs.run_folder() / "run.log")
     codes = logs.codes(text)
     inputs = logs.values(text, [f"vin_s{n}" for n in range(CONVERSIONS)])
     if len(codes) < CONVERSIONS:
-        raise SystemExit(f"converter: {len(codes)} codes in the log, {CONVERSIONS} expected")
+        raise logs.RunError(f"{len(codes)} codes in the log, {CONVERSIONS} expected")
     codes = codes[:CONVERSIONS]
 
     # endpoint line through the +-95% codes
@@ -32,4 +31,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except ValueError as error:
+        raise SystemExit(f"converter_post: {error}")

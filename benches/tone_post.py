@@ -1,6 +1,5 @@
 """Worst code error of the tone bench against its fitted sine."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -12,10 +11,10 @@ SAMPLES = 16
 
 
 def main():
-    codes = logs.codes(logs.read_log(Path(os.environ["SIGNOFF_DIR"]) / "run.log"))
+    codes = logs.codes(logs.read_log(logs.run_folder() / "run.log"))
     # the first code is the start-up conversion, before the tone's period begins
     if len(codes) < SAMPLES + 1:
-        raise SystemExit(f"tone: {len(codes)} codes in the log, {SAMPLES + 1} expected")
+        raise logs.RunError(f"{len(codes)} codes in the log, {SAMPLES + 1} expected")
     record = codes[1:SAMPLES + 1]
     amplitude, _, offset, residuals = fit.sine_fit(record, 1)
     print("tone_codes = " + str(len(record)) + "  " + " ".join(map(str, record)))
@@ -25,4 +24,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except ValueError as error:
+        raise SystemExit(f"tone_post: {error}")

@@ -6,18 +6,14 @@ XCLKP clk_n CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.
 XCLKN clk_n CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * bias
-* Two long PMOS feed two diodes with 0.3 to 0.9 uA each. The body diode is wide, so it sits in
-* weak inversion and its voltage rises at cold, where the pair needs it most.
+* A long PMOS feeds a diode with 0.3 to 0.9 uA, which sets the tail source's gate.
 XREFTP tail_bias VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XREFTN tail_bias tail_bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XREFBP body_bias VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XREFBN body_bias body_bias VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
 * bias decoupling
 * The tail bias must hold within a few mV when the tail switch closes, otherwise the tail current
 * at the start of integration differs from the bias point that the noise bench uses.
 XDECT VDD tail_bias VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=12 as=3.48 ad=3.48 ps=24.58 pd=24.58
-XDECB VDD body_bias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * tail
 * A switch above a current source. The source runs in weak inversion, so at 0.6 V CM it costs the
@@ -27,11 +23,11 @@ XSWITCH tail clk_n sink VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 p
 XTAIL sink tail_bias VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58
 
 * input pair
-* 8 um2 each for offset, kept to nfet_01v8 because the kit's lvt device carries no mismatch model.
-* The pair sits in its own p-well over deep n-well, and its body is forward biased by 0.38 to 0.56 V,
-* so that it still decides 1 mV within 20 ns at 0.6 V CM at ss and -40 C.
-XINP int_p INP tail body_bias sky130_fd_pr__nfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58
-XINN int_n INN tail body_bias sky130_fd_pr__nfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58
+* Low-Vt devices in the common p-well, so that 1 mV resolves within about 22 ns at 0.6 V CM at ss
+* and -40 C without a biased well. 32 x 0.5 um each for offset, since the kit's lvt mismatch
+* (5.456 mV um) is 1.6 times that of nfet_01v8. Two fingers each, drawn as ABBA, drain inside.
+XINP int_p INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=2 as=9.28 ad=4.64 ps=65.16 pd=33.16
+XINN int_n INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=2 as=9.28 ad=4.64 ps=65.16 pd=33.16
 
 * integration capacitance
 * MIM capacitors set the integration charge, and with it the noise. They return to VDD, so that

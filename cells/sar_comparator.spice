@@ -25,9 +25,10 @@ XTAIL sink tail_bias VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps
 * input pair
 * Low-Vt devices in the common p-well, so that 1 mV resolves within about 22 ns at 0.6 V CM at ss
 * and -40 C without a biased well. 32 x 0.5 um each for offset, since the kit's lvt mismatch
-* (5.456 mV um) is 1.6 times that of nfet_01v8. Two fingers each, drawn as ABBA, drain inside.
-XINP int_p INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=2 as=9.28 ad=4.64 ps=65.16 pd=33.16
-XINN int_n INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=2 as=9.28 ad=4.64 ps=65.16 pd=33.16
+* (5.456 mV um) is 1.6 times that of nfet_01v8. Two fingers each, drawn as ABBA with a dummy at
+* each end, every finger on its own diffusion.
+XINP int_p INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=2 as=9.28 ad=9.28 ps=65.16 pd=65.16
+XINN int_n INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=2 as=9.28 ad=9.28 ps=65.16 pd=65.16
 
 * integration capacitance
 * MIM capacitors set the integration charge, and with it the noise. They return to VDD, so that

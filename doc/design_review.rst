@@ -5,6 +5,8 @@ The plan was reviewed before any design work by readers who had only the specifi
 plan. They worked concrete cases by hand and in numpy and ran no circuit simulation. The table
 keeps each finding with its failing case, its severity, the fix now in the design, and the run
 that covers it. A second reading of the plan added R8, and R9 records a change made during design.
+R10 to R18 come from a second round, in which the first cut was read and run and the plan for the
+drawn core and the model was read.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +78,76 @@ that covers it. A second reading of the plan added R8, and R9 records a change m
      - medium
      - The input pair sits in an isolated p-well whose bias generator forward-biases it by 0.38
        to 0.56 V, and the tail is a clocked switch above a weak-inversion current source. The
-       parasitic vertical NPN of that well is not in the kit's models and must be checked when
-       the comparator is drawn.
-     - dc_codes at ss_cold (converter bench). The 1 mV decision time itself was measured
-       outside CI only, as 19.5 ns at ss_cold and 0.6 V CM.
+       parasitic vertical NPN of that well is not in the kit's models. Replaced under R10 by an
+       lvt pair in the common p-well.
+     - dc_codes at ss_cold (converter bench), and since R10 the ``comparator_decision`` row.
+   * - R10
+     - The first cut's comment said the kit's lvt nfet had no mismatch model, but the combined
+       library gives it 5.456 mV um. In the converter at ss_cold the pair's forward-biased p-well
+       fell from 0.56 V to about 0.27 V within 20 ns of each falling clock edge, while the noise
+       bench held it static, and the well's vertical NPN is not in the models.
+     - serious
+     - Compared on the schematic: the biased-well nfet_01v8 pair (16/0.5) resolved 1 mV at 0.6 V
+       CM in 21.0 ns at ss_cold, with 0.275 mV of noise at ff_hot and 2.38 mV offset sigma; an
+       nfet_01v8_lvt pair of 32/0.5 (nf = 2) in the common p-well took 22.3 ns, 0.200 mV and
+       2.92 mV. The lvt pair was kept, because it has the larger noise margin, about the same
+       speed, and no well that moves or NPN that the models leave out. The body-bias generator
+       and the deep n-well are gone.
+     - Row ``comparator_decision`` (1 mV at 0.6 V CM, at most 30 ns, every corner), in
+       signoff/sar_adc.toml and signoff/sar_comparator.toml.
+   * - R11
+     - cdac_step had no row, so signoff skipped it and the DAC's 62.5 ns settling had no gate.
+     - serious
+     - Row of the project's own on cdac_step's settle_lsb.
+     - Row ``cdac_settle`` (at most 0.25 LSB from 55 ns after a step, every corner).
+   * - R12
+     - The nominal converter is symmetric, so offset_lsb reads 0 at every corner and says
+       nothing about the untrimmed offset.
+     - medium
+     - The converter is run over 8 fixed mismatch seeds at tt, and the spread of offset and gain
+       is recorded. The model's spread follows with the model.
+     - ``make mismatch``, recorded in doc/mismatch.md.
+   * - R13
+     - A model that sums the netlist's capacitors misses the device capacitance on the top plate
+       (287 to 322 fF implied by the gain errors against 250 fF of elements), up to 2 LSB at
+       +-95%.
+     - serious
+     - Alpha measured electrically in the model's own block runs, the sum kept as a cross-check.
+     - Not built yet: the model and agreement rows stand in signoff/pending.
+   * - R14
+     - A model with the weights of the plan's table cannot see a mistyped weight in the array
+       (148 entered as 147 gives DNL 1.0 LSB and 4 missing codes).
+     - serious
+     - Weights read from the simulated netlist and the RTL, and the bench fails when they differ.
+     - Not built yet: the model rows stand in signoff/pending.
+   * - R15
+     - With a layout key on, a patch to a schematic either breaks LVS or leaves the drawn cell
+       as it was, so circuit faults stop biting.
+     - serious
+     - Every layout script reads its sizes and finger counts from the cell's schematic, faults on
+       drawn cells rebuild the layout (``build = "make layout"``), and probed nets (int_p, int_n,
+       GATE) are labelled on metal in the top cell.
+     - Fault ``comparator_narrow_pair`` caught by ``comparator_decision`` with the comparator's
+       layout key on.
+   * - R16
+     - Neither the kit's mismatch (no gradient) nor a sigma row sees the common centroid, so
+       dropping ABBA or the dummies moves no figure, and 1 fF more on int_p (about 0.8 mV of
+       systematic offset) vanishes from the sigma.
+     - serious
+     - Rows of the project's own on the extracted comparator's nominal offset at both CMs and on
+       the capacitance difference of int_p and int_n, and a test of the GDS for the pair's
+       centroid, its ABBA order and its dummies.
+     - Rows ``comparator_balance_high``, ``comparator_balance_low``, ``comparator_int_match``;
+       tests/test_comparator_layout.py; the planted layout fault.
+   * - R17
+     - Extracted cells slow every bench and the configurations ran one after another, which
+       pushed CI past its 30 minutes.
+     - serious
+     - Every configuration's ``signoff run`` starts at once in ``make test``; the switch's own
+       configuration runs a 2.3 us deck rather than the tone; the wall time is printed.
+     - CI wall time at the end of every ``.ci/run``.
+   * - R18
+     - ff_100C_1v95 is about 6% slower than ff_n40C_1v95, which uses up the 5% derate on hold.
+     - medium
+     - Hold timed at ff_n40C_1v95 and setup at ss_n40C_1v60.
+     - Not built yet: the flow rows stand in signoff/pending.

@@ -52,3 +52,21 @@ The tail bias jumped 48 mV when the switch closed, so integration began at 1.5 t
 
 ## Bias current counted as integration charge
 The comparator's bias generator draws 0.6 to 1.9 uA through VSS all the time, which inflated Q_int. The noise bench subtracts the steady current measured just before the clock edge.
+
+## Narrow-pair fault no longer caught by the noise row
+With the lvt pair of 32/0.5 um, the planted slip that enters the pair ten times narrower raised the noise at ff_hot only to 0.357 mV, under the 0.5 mV limit, because the new pair has more noise margin than the old one. The same slip makes the comparator take 50.7 ns to resolve 1 mV at 0.6 V CM at ss_cold, so the fault is now aimed at the comparator_decision row (at most 30 ns).
+
+## Nominal offset runs would have drawn mismatch
+The offset deck set `.param mc_mm_switch=1` itself. signoff writes MC_MM_SWITCH (1 for mismatch samples, 0 for nominal runs) before the deck's own lines, so the deck's value would have overridden it and the nominal offset rows of the drawn comparator would have read one mismatch draw. The deck now leaves the switch to signoff, and a nominal run at tt reads 0.01 mV on the schematic, the bisection's resolution.
+
+## Drawn comparator read 0.54 mV of nominal offset
+The first drawn comparator passed DRC, LVS, its decision time and its noise, but its nominal offset at both CMs was 0.537 mV against 0.01 mV for the schematic. Editing the extracted netlist showed the cause: the latch outputs coupled unequally to the integrating nodes (OUTN to int_p 0.214 fF, OUTP to int_n 0.281 fF), which alone accounted for 0.35 mV, and clk_n reached int_p with three times the capacitance it had to int_n. The drain tracks of int_p and int_n and the latch's cross wires now swap sides at the cell's axis (one net steps across on metal2, the other bridges it on metal3), and clk_n gets a mirrored dead-end stub, so each coupling of one side has a mirror of equal length. The nominal offset is now within 0.03 mV at every corner. Part of that comes from cancellation: the metal3 bridge on OUTP adds about 0.1 fF to VSS, worth about -0.16 mV, against about +0.14 mV from its coupling to the int_n bridge below it. Metal1 bridges matched every coupling within 0.006 fF but left -0.13 mV.
+
+## Magic's generators and the batch scripts
+Setting `units microns` for a whole Magic script makes the kit's device generator read the box wrongly and leave out every source and drain contact, with only a warning ("Mcon width must be at least 0.17um"). The scripts switch units only while they read a bounding box. `magic::gencell` also needs a box set first, and `getcell ... child ll` aligns the generator's fixed bounding box rather than its well, so the scripts place at `child 0 0` and measure.
+
+## MIM spacing and overlap rules
+The KLayout deck's capm.10 fails wherever an li, metal1, poly, diffusion or n-well edge lies under a MIM, so no MIM sits over devices. Metal3 next to a MIM keeps 1.2 um from the bottom plate (capm.2b) and 1.34 um from the capm (Magic's capm.11).
+
+## Droop read the solver's noise
+With reltol = 1e-4 the switch configuration's held top plate wobbled by 10 to 50 uV, as much as the droop itself, and ss_hot came out as the worst corner. The switch's configuration runs with reltol = 1e-5, which costs about 2 s a corner.

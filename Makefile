@@ -55,7 +55,9 @@ test: setup layout
 # Outside CI: each block's shortest bench at the crossings of the ranges (doc/crossings.md),
 # and the converter at typical over 8 fixed mismatch seeds (doc/mismatch.md).
 crossings: setup layout
-	signoff run signoff/sweeps/crossings.toml
+	signoff run signoff/sweeps/crossings.toml; status=$$?; \
+	python3 benches/crossings_table.py $(BUILD)/signoff/crossings/spec/values.csv > doc/crossings.md; \
+	exit $$status
 
 mismatch: setup layout
 	rm -rf $(BUILD)/mismatch

@@ -106,7 +106,8 @@ drawn core and the model was read.
      - medium
      - The converter is run over 8 fixed mismatch seeds at tt, and the spread of offset and gain
        is recorded. The model's spread follows with the model.
-     - ``make mismatch``, recorded in doc/mismatch.md.
+     - ``make mismatch``, recorded in doc/mismatch.md: offset standard deviation 1.07 LSB over
+       8 seeds at tt.
    * - R13
      - A model that sums the netlist's capacitors misses the device capacitance on the top plate
        (287 to 322 fF implied by the gain errors against 250 fF of elements), up to 2 LSB at

@@ -1,37 +1,8 @@
 # sar_bootstrap layout: one row of devices between two routing channels, boot capacitor on the right
 
 # schematic sizes
-set file [open cells/sar_bootstrap.spice]
-set netlist [read $file]
-close $file
-
-proc param {name key {default ""}} {
-    global netlist
-    if {[regexp -line "^$name\\s.*\\s$key=(\\S+)" $netlist -> value]} {
-        return $value
-    }
-    if {$default ne ""} {
-        return $default
-    }
-    error "no $key= on $name in the schematic"
-}
-
-proc model {name} {
-    global netlist
-    if {![regexp -line "^$name\\s.*\\s(sky130_fd_pr__\\S+)" $netlist -> value]} {
-        error "no kit model on $name in the schematic"
-    }
-    return $value
-}
-
-# drawing helpers, microns on the 5 nm grid
-proc grid {value} {
-    return [expr {round($value / 0.005) * 0.005}]
-}
-
-proc grid_up {value} {
-    return [expr {ceil($value / 0.005 - 1e-6) * 0.005}]
-}
+source layout/schematic.tcl
+read_schematic cells/sar_bootstrap.spice
 
 proc um {value} {
     return [format %.3fum [grid $value]]

@@ -1,37 +1,8 @@
 # sar_comparator layout: ABBA input pair in the middle, integrating MIMs either side, latch above, tail and bias below
 
 # schematic sizes
-set file [open cells/sar_comparator.spice]
-set netlist [read $file]
-close $file
-
-proc param {name key {default ""}} {
-    global netlist
-    if {[regexp -line -nocase "^$name\\s.*\\s$key=(\[0-9.\]+)" $netlist -> value]} {
-        return $value
-    }
-    if {$default ne ""} {
-        return $default
-    }
-    error "sar_comparator.tcl: no $key= on $name in the schematic"
-}
-
-proc model {name} {
-    global netlist
-    if {![regexp -line "^$name\\s.*\\s(sky130_fd_pr__\\S+)" $netlist -> value]} {
-        error "sar_comparator.tcl: no kit model on $name in the schematic"
-    }
-    return $value
-}
-
-# drawing helpers, microns on the 5 nm grid
-proc grid {value} {
-    return [expr {round($value / 0.005) * 0.005}]
-}
-
-proc grid_up {value} {
-    return [expr {ceil($value / 0.005 - 1e-6) * 0.005}]
-}
+source layout/schematic.tcl
+read_schematic cells/sar_comparator.spice
 
 proc rect {layer x1 y1 x2 y2} {
     set xa [grid [expr {min($x1, $x2)}]]

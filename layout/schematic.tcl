@@ -1,0 +1,35 @@
+# Device sizes from a cell's schematic, and the 5 nm grid, for the layout scripts
+
+proc read_schematic {path} {
+    global netlist
+    set file [open $path]
+    set netlist [read $file]
+    close $file
+}
+
+proc param {name key {default ""}} {
+    global netlist
+    if {[regexp -line -nocase "^$name\\s.*\\s$key=(\[0-9.\]+)" $netlist -> value]} {
+        return $value
+    }
+    if {$default ne ""} {
+        return $default
+    }
+    error "no $key= on $name in the schematic"
+}
+
+proc model {name} {
+    global netlist
+    if {![regexp -line "^$name\\s.*\\s(sky130_fd_pr__\\S+)" $netlist -> value]} {
+        error "no kit model on $name in the schematic"
+    }
+    return $value
+}
+
+proc grid {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc grid_up {value} {
+    return [expr {ceil($value / 0.005 - 1e-6) * 0.005}]
+}

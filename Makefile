@@ -26,7 +26,7 @@ $(BUILD)/sar_ctrl.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 # error, so the old GDS is removed first and a missing one fails the target.
 layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 
-$(BUILD)/layout/%.gds: layout/%.tcl layout/schematic.tcl cells/%.spice
+$(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl cells/%.spice
 	mkdir -p $(BUILD)/layout
 	rm -f $@
 	$(MAGIC) layout/$*.tcl </dev/null

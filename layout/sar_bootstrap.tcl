@@ -1,7 +1,7 @@
 # sar_bootstrap layout: one row of devices between two routing channels, boot capacitor on the right
 
-# schematic sizes
-source layout/schematic.tcl
+# schematic sizes and shared helpers
+source layout/common.tcl
 read_schematic cells/sar_bootstrap.spice
 
 proc um {value} {
@@ -34,14 +34,6 @@ proc port_label {name x y {port 1}} {
     if {$port} {
         port make
     }
-}
-
-proc selection_box {} {
-    set saved [units]
-    units microns
-    set values [box values]
-    units {*}$saved
-    return $values
 }
 
 cellname rename (UNNAMED) sar_bootstrap

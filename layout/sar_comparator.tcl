@@ -1,7 +1,7 @@
 # sar_comparator layout: ABBA input pair in the middle, integrating MIMs either side, latch above, tail and bias below
 
-# schematic sizes
-source layout/schematic.tcl
+# schematic sizes and shared helpers
+source layout/common.tcl
 read_schematic cells/sar_comparator.spice
 
 proc rect {layer x1 y1 x2 y2} {
@@ -135,14 +135,6 @@ proc place {name cx cy contact {instance ""}} {
 proc get {instance key} {
     global dev
     return [dict get $dev $instance $key]
-}
-
-proc selection_box {} {
-    set saved [units]
-    units microns
-    set values [box values]
-    units {*}$saved
-    return $values
 }
 
 cellname rename (UNNAMED) sar_comparator

@@ -1,4 +1,4 @@
-# Device sizes from a cell's schematic, and the 5 nm grid, for the layout scripts
+# Shared by the layout scripts: device sizes from the cell's schematic, the 5 nm grid, and boxes in microns
 
 proc read_schematic {path} {
     global netlist
@@ -32,4 +32,14 @@ proc grid {value} {
 
 proc grid_up {value} {
     return [expr {ceil($value / 0.005 - 1e-6) * 0.005}]
+}
+
+# The selection's box in microns. Units are switched only around the read, because the kit's
+# device generator leaves out its contacts when the whole script runs in microns.
+proc selection_box {} {
+    set saved [units]
+    units microns
+    set values [box values]
+    units {*}$saved
+    return $values
 }

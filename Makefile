@@ -23,14 +23,14 @@ $(BUILD)/sar_ctrl.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 	$(IVERILOG) -o $@ $^
 
 # Each script writes build/layout/CELL.gds itself. Magic in batch mode exits 0 after a Tcl
-# error, so the old GDS is removed first and a missing one fails the target.
+# error, so the old GDS is removed first and a missing one fails the target with Magic's log.
 layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl cells/%.spice
 	mkdir -p $(BUILD)/layout
 	rm -f $@
-	$(MAGIC) layout/$*.tcl </dev/null
-	test -s $@
+	$(MAGIC) layout/$*.tcl </dev/null > $(BUILD)/layout/$*.log 2>&1; \
+	test -s $@ || { cat $(BUILD)/layout/$*.log; echo "layout: no $@"; exit 1; }
 
 # The committed pictures in doc/layout are made from the built GDS by this target.
 layout-png: layout

@@ -33,8 +33,9 @@ their extracted netlists (capacitance only). The arrays stay schematic, with 0.2
 estimated routing on each top plate, and the kit's buffers are simulated from the kit's own
 layouts, extracted. signoff labels a row "met on the schematic" whenever its bench holds an
 undrawn cell, which for the converter, tone, sampler and step benches is always the arrays.
-The figures below come from one whole run of `make test` (every configuration at once) on this
-revision. The converter and the tone run on transistors with the controller in ngspice's
+The figures below come from one whole run of `.ci/run` on a clean clone of this revision
+(every configuration's sign-off at once, 563 s wall and 44 CPU minutes on 8 cores, bound by the
+main configuration's tone). The converter and the tone run on transistors with the controller in ngspice's
 d_cosim on Icarus. Corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C), ss_hot (1.62 V,
 125 °C) and ff_hot (1.98 V, 125 °C).
 

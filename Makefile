@@ -56,13 +56,14 @@ test: setup layout
 # and the converter at typical over 8 fixed mismatch seeds (doc/mismatch.md).
 crossings: setup layout
 	signoff run signoff/sweeps/crossings.toml; status=$$?; \
-	python3 benches/crossings_table.py $(BUILD)/signoff/crossings/spec/values.csv > doc/crossings.md; \
-	exit $$status
+	python3 benches/crossings_table.py $(BUILD)/signoff/crossings/spec/values.csv > $(BUILD)/crossings.md && \
+	cp $(BUILD)/crossings.md doc/crossings.md && exit $$status
 
 mismatch: setup layout
 	rm -rf $(BUILD)/mismatch
 	signoff sim signoff/sar_adc.toml converter --corner tt --samples 8 --out $(BUILD)/mismatch
-	python3 benches/mismatch_table.py $(BUILD)/mismatch/spec/converter > doc/mismatch.md
+	python3 benches/mismatch_table.py $(BUILD)/mismatch/spec/converter > $(BUILD)/mismatch.md
+	cp $(BUILD)/mismatch.md doc/mismatch.md
 
 clean:
 	rm -rf $(BUILD)

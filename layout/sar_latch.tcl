@@ -1,28 +1,15 @@
 # sar_latch layout: NAND SR latch, set half on the left, reset half mirrored on the right
 
 # device sizes from the schematic
-set netlist [open cells/sar_latch.spice]
-set schematic [read $netlist]
-close $netlist
+source layout/common.tcl
+read_schematic cells/sar_latch.spice
 
-set devices {}
-foreach line [split $schematic "\n"] {
-    if {![regexp -nocase {^\s*(X\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__\w+)\s+(.*)$} $line -> name model params]} {
-        continue
-    }
-    set name [string toupper $name]
-    regexp -nocase {\mw=([0-9.]+)} $params -> width($name)
-    regexp -nocase {\ml=([0-9.]+)} $params -> length($name)
-    set fingers($name) 1
-    regexp -nocase {\mnf=([0-9]+)} $params -> fingers($name)
-    set kind($name) $model
-    lappend devices $name
-}
-
-foreach name {XSETP1 XSETP2 XSETN1 XSETN2 XRSTP1 XRSTP2 XRSTN1 XRSTN2} {
-    if {[lsearch $devices $name] < 0} {
-        error "sar_latch.tcl: $name not found in cells/sar_latch.spice"
-    }
+set devices {XSETP1 XSETP2 XSETN1 XSETN2 XRSTP1 XRSTP2 XRSTN1 XRSTN2}
+foreach name $devices {
+    set width($name) [param $name w]
+    set length($name) [param $name l]
+    set fingers($name) [param $name nf 1]
+    set kind($name) [model $name]
 }
 
 # The rows share diffusion between neighbours and run each gate straight from the PMOS to the
@@ -35,10 +22,6 @@ foreach name $devices {
     if {abs($length($name) - $gate) > 1e-6} {
         error "sar_latch.tcl: $name has l=$length($name), the floorplan needs one length"
     }
-}
-
-proc grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
 }
 
 proc max {a b} {

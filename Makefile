@@ -3,7 +3,7 @@
 BUILD := build
 IVERILOG := iverilog -g2012
 
-.PHONY: all setup controller layout layout-png test converter crossings mismatch clean
+.PHONY: all setup controller logic layout layout-png test converter flow crossings mismatch clean
 
 LAYOUT_CELLS := sar_comparator sar_latch sar_bootstrap
 PDK_ROOT ?= /opt/pdk
@@ -22,6 +22,14 @@ $(BUILD)/sar_ctrl.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 	mkdir -p $(BUILD)
 	$(IVERILOG) -o $@ $^
 
+# The controller's self-checking bench and its reset test, in Icarus alone
+logic:
+	mkdir -p $(BUILD)/logic
+	$(IVERILOG) -o $(BUILD)/logic/sar_ctrl_tb.vvp benches/logic/sar_ctrl_tb.sv benches/logic/sar_analog_model.sv rtl/sar_ctrl.sv
+	vvp -n $(BUILD)/logic/sar_ctrl_tb.vvp
+	$(IVERILOG) -o $(BUILD)/logic/sar_ctrl_reset_tb.vvp benches/logic/sar_ctrl_reset_tb.sv rtl/sar_ctrl.sv
+	vvp -n $(BUILD)/logic/sar_ctrl_reset_tb.vvp
+
 # Each script writes build/layout/CELL.gds itself. Magic in batch mode exits 0 after a Tcl
 # error, so the old GDS is removed first and a missing one fails the target with Magic's log.
 layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
@@ -38,6 +46,10 @@ layout-png: layout
 
 converter: setup
 	signoff sim signoff/sar_adc.toml converter --corner tt
+
+# The controller through OpenROAD to the routed block, timed at the slow and fast corners
+flow:
+	python3 benches/flow.py
 
 # Every configuration's sign-off starts at once, so that the drawn cells' configurations run
 # beside the tone, which is the critical path. Each log is printed when all have ended.

@@ -105,22 +105,26 @@ drawn core and the model was read.
        nothing about the untrimmed offset.
      - medium
      - The converter is run over 8 fixed mismatch seeds at tt, and the spread of offset and gain
-       is recorded. The model's spread follows with the model.
-     - ``make mismatch``, recorded in doc/mismatch.md: offset standard deviation 1.07 LSB over
-       8 seeds at tt.
+       is recorded beside the model's, in the datasheet.
+     - ``make mismatch``, recorded in doc/mismatch.md (offset standard deviation 1.07 LSB over
+       8 seeds at tt), and the datasheet's offset and gain section.
    * - R13
      - A model that sums the netlist's capacitors misses the device capacitance on the top plate
        (287 to 322 fF implied by the gain errors against 250 fF of elements), up to 2 LSB at
        +-95%.
      - serious
      - Alpha measured electrically in the model's own block runs, the sum kept as a cross-check.
-     - Not built yet: the model and agreement rows stand in signoff/pending.
+     - The model bench's block run steps the 423 and 256 weights on the drawn switch, the clocked
+       comparator and the array, and prints ``alpha_p``, ``alpha_n`` and the element sum
+       ``alpha_element_sum``; row ``model_agreement`` at every corner.
    * - R14
      - A model with the weights of the plan's table cannot see a mistyped weight in the array
        (148 entered as 147 gives DNL 1.0 LSB and 4 missing codes).
      - serious
-     - Weights read from the simulated netlist and the RTL, and the bench fails when they differ.
-     - Not built yet: the model rows stand in signoff/pending.
+     - Weights read from the simulated netlist and the RTL; a difference is counted by the model
+       bench and fails a row, and the model converts with both, so the missing codes show.
+     - Row ``model_weights`` (project's own); fault ``cdac_weight_short`` (the 148 weight entered
+       with m=147) caught by ``model_dnl``.
    * - R15
      - With a layout key on, a patch to a schematic either breaks LVS or leaves the drawn cell
        as it was, so circuit faults stop biting.
@@ -151,4 +155,5 @@ drawn core and the model was read.
      - ff_100C_1v95 is about 6% slower than ff_n40C_1v95, which uses up the 5% derate on hold.
      - medium
      - Hold timed at ff_n40C_1v95 and setup at ss_n40C_1v60.
-     - Not built yet: the flow rows stand in signoff/pending.
+     - The flow bench (benches/flow.py) times one Liberty corner at a time with the 5% derate;
+       rows ``flow_setup`` and ``flow_hold``.

@@ -1,0 +1,129 @@
+// Reset test of sar_ctrl. Every output bit must be 0 or 1 from the moment reset is asserted,
+// first from power-up and then again at a fixed-seed random point among the decisions of a
+// conversion, asserted away from the clock edge. COMP is X while the controller has no use for
+// it (in reset and until the first sample is held, and while sampling) and random otherwise.
+`timescale 1ns / 1ps
+
+module sar_ctrl_reset_tb;
+
+  localparam int CONVERSIONS_AFTER_RESET = 3;
+  localparam int REPORTED_UNKNOWNS       = 10;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b1;
+  logic        comp = 1'bx;
+  logic        sample, valid;
+  logic [10:0] ctrl_p, ctrl_n;
+  logic [9:0]  code;
+
+  sar_ctrl controller (
+      .clk   (clk),
+      .rst_n (rst_n),
+      .comp  (comp),
+      .sample(sample),
+      .ctrl_p(ctrl_p),
+      .ctrl_n(ctrl_n),
+      .code  (code),
+      .valid (valid)
+  );
+
+  // 8 MHz
+  always #62.5 clk = ~clk;
+
+  wire [33:0] outputs = {sample, ctrl_p, ctrl_n, code, valid};
+
+  function automatic string bit_name(input int index);
+    if (index == 33) return "sample";
+    if (index >= 22) return $sformatf("ctrl_p[%0d]", index - 22);
+    if (index >= 11) return $sformatf("ctrl_n[%0d]", index - 11);
+    if (index >= 1)  return $sformatf("code[%0d]", index - 1);
+    return "valid";
+  endfunction
+
+  integer      seed = 7;
+  bit          checking = 1'b0;
+  bit          decisions_read = 1'b0;
+  logic [33:0] unknown = '0;
+  int          reported = 0;
+
+  task check(input string when);
+    for (int index = 0; index < 34; index++)
+      if (outputs[index] === 1'bx || outputs[index] === 1'bz) begin
+        if (reported < REPORTED_UNKNOWNS)
+          $display("unknown: %s is %b %s (t=%0.1f ns)", bit_name(index), outputs[index], when, $realtime);
+        reported++;
+        unknown[index] = 1'b1;
+      end
+  endtask
+
+  always @(posedge clk) if (checking) #1 check("after the rising edge");
+  always @(negedge clk) if (checking) #1 check("after the falling edge");
+
+  // comparator answer, X whenever the controller ignores it
+  always @(negedge rst_n) decisions_read = 1'b0;
+  always @(negedge sample) if (rst_n === 1'b1) decisions_read = 1'b1;
+  always @(negedge clk)
+    if (rst_n === 1'b1 && decisions_read && sample === 1'b0) comp <= #20 $random(seed) & 1;
+    else comp <= #20 1'bx;
+
+  task assert_reset(input string when);
+    rst_n = 1'b0;
+    #1 checking = 1'b1;
+    check(when);
+  endtask
+
+  // reset held for some clocks and released away from the edge
+  task release_reset(input int clocks);
+    repeat (clocks) @(posedge clk);
+    #30 rst_n = 1'b1;
+  endtask
+
+  task expect_conversions(input int count);
+    int seen, clocks;
+    seen = 0;
+    clocks = 0;
+    while (seen < count) begin
+      @(posedge clk);
+      #1;
+      if (valid === 1'b1) seen++;
+      clocks++;
+      if (clocks > 16 * count + 8)
+        $fatal(1, "%0d of %0d conversions in %0d clocks after reset", seen, count, clocks);
+    end
+  endtask
+
+  initial begin
+    int clocks, decision_cycle, offset_ns, held, count;
+
+    // Reset goes low before the first clock edge. Icarus takes the else branch of a flop whose
+    // reset is X, so a clock edge before reset would clear some registers that reset misses.
+    #1 assert_reset("after reset from power-up");
+    release_reset(3);
+    expect_conversions(CONVERSIONS_AFTER_RESET);
+
+    // second reset among the decisions of a conversion
+    clocks = 0;
+    while (sample !== 1'b1) begin
+      @(posedge clk);
+      #1;
+      if (++clocks > 16) $fatal(1, "SAMPLE did not rise within a frame");
+    end
+    @(negedge sample);
+    decision_cycle = 1 + $unsigned($random(seed)) % 11;
+    offset_ns      = 5 + $unsigned($random(seed)) % 115;
+    held           = 1 + $unsigned($random(seed)) % 3;
+    repeat (decision_cycle) @(posedge clk);
+    #(offset_ns);
+    $display("reset again %0d ns into cycle %0d of the frame, released after rising edge %0d",
+             offset_ns, 4 + decision_cycle, held);
+    assert_reset("after reset during a conversion");
+    release_reset(held);
+    expect_conversions(CONVERSIONS_AFTER_RESET);
+
+    count = 0;
+    for (int index = 0; index < 34; index++) count += unknown[index];
+    $display("reset: unknown_outputs=%0d", count);
+    $finish;
+  end
+
+endmodule

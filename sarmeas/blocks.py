@@ -1,0 +1,219 @@
+"""Short block simulations behind the model: decks, runs, and the parameters read from them."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import logs
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+
+INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.I | re.M)
+NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b.*$", re.I | re.M)
+
+# model_blocks.sp: frames, clock and the cycles at which each weight is raised
+CLOCK_S = 125e-9
+FRAME_S = 2e-6
+FIRST_FRAME_S = 1.5e-6
+FRAME_INPUTS_V = (-1.14, -0.57, 0.0, 0.57, 1.14)
+# side, units raised, and the comparisons (0 to 11) read before and after: the weights rise at
+# the rising edges of cycles 5, 7, 9 and 11, and cycles 12 to 15 are quiet for the droop
+STEPS = (("p", 423, 0, 2), ("n", 423, 2, 4), ("p", 256, 4, 6), ("n", 256, 6, 8))
+DROOP_FROM, DROOP_TO = 8, 11
+# The plates are read 0.5 ns before the clock source falls, when the comparator is still in reset.
+READ_OFFSET_S = 62e-9
+
+
+def comparison_time(frame, comparison):
+    """Instant of comparison 1 to 12 of a frame of model_blocks.sp, just before the falling edge."""
+    return FIRST_FRAME_S + frame * FRAME_S + (3 + comparison) * CLOCK_S + READ_OFFSET_S
+
+
+def inline(text, folder):
+    """Deck text with the project's own includes read in, and $ROOT made the project's root."""
+    def replace(match):
+        path = (Path(folder) / match.group(2)).resolve()
+        if ROOT not in path.parents:
+            return match.group(0)
+        if not path.is_file():
+            raise logs.RunError(f"the deck includes {path}, which is missing")
+        return inline(path.read_text(), path.parent)
+    return INCLUDE.sub(replace, text).replace("$ROOT", str(ROOT))
+
+
+def write_deck(bench, folder, header, netlist):
+    """A bench deck with the corner's header and the cells' netlist after its title line.
+
+    The project's own includes are read in from the bench's folder and $ROOT is the project's
+    root, as signoff does for a deck bench.
+    """
+    bench = Path(bench)
+    lines = bench.read_text().splitlines()
+    if not lines or not lines[0].strip():
+        raise logs.RunError(f"{bench} has no title line")
+    body = inline("\n".join(lines[1:]), bench.parent)
+    text = f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "run.sp"
+    deck.write_text(text)
+    return deck
+
+
+def run_decks(decks):
+    """Run each deck with ngspice in its own folder, all at once, and return each run.log's text.
+
+    A non-zero exit, an error line or an empty log fails the whole set.
+    """
+    running = []
+    for deck in decks:
+        deck = Path(deck)
+        log = open(deck.parent / "run.log", "w")
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        running.append((deck, process, log))
+    texts, failures = [], []
+    for deck, process, log in running:
+        status = process.wait()
+        log.close()
+        text = (deck.parent / "run.log").read_text(errors="replace")
+        errors = NGSPICE_ERROR.findall(text)
+        if status != 0 or errors or not text.strip():
+            first = NGSPICE_ERROR.search(text)
+            failures.append(f"{deck.parent.name}: ngspice exit {status}"
+                            + (f", {first.group(0).strip()}" if first else ""))
+        texts.append(text)
+    if failures:
+        raise logs.RunError("block run failed: " + "; ".join(failures))
+    return texts
+
+
+def run_post(script, folder):
+    """A bench's post script on a run folder, as signoff runs it; its printed text."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run(["python3", str(script)], cwd=ROOT, env=environment, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise logs.RunError(f"{Path(script).name} on {Path(folder).name} failed: "
+                            f"{(result.stderr or result.stdout).strip()}")
+    return result.stdout
+
+
+def core_parameters(waveform, vcm, vref):
+    """Held values, weight steps, coupling and droop read from model_blocks.sp's waveform.
+
+    Columns: time, top plate P, top plate N, input source P, input source N, VREF at the array.
+    Each frame raises four weights, one side at a time, between the comparisons listed in STEPS.
+    A raised plate that becomes or stays the higher one lifts the comparator's input pair sources,
+    and they pull the other plate after it, so the other side's move is read as a coupling ratio
+    of the rise of the higher plate.
+    """
+    frames = len(FRAME_INPUTS_V)
+    inputs = {"p": [], "n": []}
+    held = {"p": [], "n": []}
+    steps = {"p": [], "n": []}
+    coupling = {"p": [], "n": []}
+    droop = {"p": [], "n": []}
+
+    for frame in range(frames):
+        times = np.array([comparison_time(frame, comparison) for comparison in range(1, 13)])
+        top = {"p": logs.values_at(waveform, 1, times), "n": logs.values_at(waveform, 2, times)}
+        source_p = logs.values_at(waveform, 3, times[:1])[0]
+        source_n = logs.values_at(waveform, 4, times[:1])[0]
+        reference = logs.values_at(waveform, 5, times).mean()
+        expected = FRAME_INPUTS_V[frame]
+        if abs((source_p - source_n) - expected) > 1e-3 or abs((source_p + source_n) / 2 - vcm) > 1e-3:
+            raise logs.RunError(f"frame {frame} holds inputs {source_p:.4f} and {source_n:.4f} V, "
+                                f"not {expected:+.3f} V about {vcm} V")
+        if abs(reference - vref) > 0.02:
+            raise logs.RunError(f"VREF at the arrays sits at {reference:.4f} V in frame {frame}, not near {vref} V")
+
+        inputs["p"].append(source_p)
+        inputs["n"].append(source_n)
+        held["p"].append(top["p"][0])
+        held["n"].append(top["n"][0])
+
+        for side, units, before, after in STEPS:
+            other = "n" if side == "p" else "p"
+            rise = top[side][after] - top[side][before]
+            if rise <= 0.5 * units * vref / 1024:
+                raise logs.RunError(f"the {units}-unit weight on side {side.upper()} raised its top plate by "
+                                    f"{rise * 1e3:.2f} mV in frame {frame}")
+            steps[side].append(rise / (units * reference))
+            higher_rise = max(top[side][after], top[other][before]) - max(top[side][before], top[other][before])
+            if higher_rise > 0.8 * rise:
+                coupling[other].append((top[other][after] - top[other][before]) / higher_rise)
+
+        quiet = times[DROOP_TO] - times[DROOP_FROM]
+        for side in ("p", "n"):
+            droop[side].append((top[side][DROOP_TO] - top[side][DROOP_FROM]) / quiet)
+
+    result = {}
+    for side in ("p", "n"):
+        if not coupling[side]:
+            raise logs.RunError(f"no frame lifted the higher plate against side {side.upper()}, "
+                                f"so its coupling cannot be read")
+        result[f"input_{side}"] = np.array(inputs[side])
+        result[f"held_{side}"] = np.array(held[side])
+        result[f"step_per_unit_{side}"] = float(np.mean(steps[side]))
+        result[f"step_spread_{side}"] = float(np.ptp(steps[side]) / np.mean(steps[side]))
+        result[f"coupling_{side}"] = float(np.mean(coupling[side]))
+        result[f"droop_rate_{side}"] = float(np.mean(droop[side]))
+    return result
+
+
+def fit_held_error(inputs, held, degree=3):
+    """Polynomial coefficients (highest power first) of held - input against input."""
+    inputs, held = np.asarray(inputs, float), np.asarray(held, float)
+    if inputs.shape != held.shape or inputs.ndim != 1 or len(inputs) <= degree:
+        raise logs.RunError(f"a degree-{degree} fit needs more than {degree} pairs, got {len(inputs)}")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(held))):
+        raise logs.RunError("a held value or input is not a finite number")
+    coefficients = np.polyfit(inputs, held - inputs, degree)
+    residual = held - inputs - np.polyval(coefficients, inputs)
+    return coefficients, float(np.max(np.abs(residual)))
+
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
+
+
+def spice_value(text):
+    match = SPICE_NUMBER.match(text.strip())
+    if not match:
+        raise logs.RunError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SUFFIX.get((match.group(2) or "").lower(), 1.0)
+
+
+def subcircuit(text, name):
+    """Lines of one subcircuit, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s+(.*?)^\.ends\b", joined)
+    if not match:
+        raise logs.RunError(f"subcircuit {name} is not in the netlist")
+    return match.group(1).splitlines()
+
+
+def capacitors_on(text, name, node):
+    """Sum of the plain capacitor elements of subcircuit name that touch node (F)."""
+    total = 0.0
+    for line in subcircuit(text, name)[1:]:
+        fields = line.split()
+        if len(fields) >= 4 and fields[0][0] in "cC" and node.lower() in (fields[1].lower(), fields[2].lower()):
+            total += spice_value(fields[3])
+    return total
+
+
+def kit_parameter(path, name):
+    """A kit parameter of the form '.param NAME = {a+corner_factor*b} + ...', at corner_factor 1."""
+    text = Path(path).read_text()
+    match = re.search(rf"(?m)^\.param\s+{re.escape(name)}\s*=\s*\{{([^}}]*)\}}", text)
+    if not match:
+        raise logs.RunError(f"{name} is not in {path}")
+    expression = match.group(1).replace("corner_factor", "1")
+    if not re.fullmatch(r"[-+*/.0-9eE ()]+", expression):
+        raise logs.RunError(f"{name} = {{{match.group(1)}}} in {path} is not a plain expression")
+    return float(eval(expression))  # noqa: S307 - digits and operators only, checked above

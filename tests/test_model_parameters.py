@@ -1,0 +1,98 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import model_parameters  # noqa: E402
+from sarmeas import blocks, logs  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/continuous"
+
+# stand-ins for the extracted cells, with only the capacitors that the cross-check sums
+CELLS = """
+.subckt sar_bootstrap VDD VSS SAMPLE VIN VTOP
+Cw1 VTOP VSS 20f
+Cw2 VIN VSS 3f
+.ends sar_bootstrap
+.subckt sar_comparator VDD VSS CLK INP INN OUTP OUTN
+Cw1 INP VSS 5f
+.ends sar_comparator
+"""
+
+
+def settings(tmp_path, cdac_text=None):
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {KIT}/parameters_cap_nom.spice\n.temp 27\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((cdac_text or (ROOT / "cells/sar_cdac.spice").read_text()) + CELLS)
+    return {"dir": str(tmp_path), "header": str(header), "netlist": str(netlist), "temp": "27",
+            "vref": "1.2", "vcm": "0.6"}
+
+
+def measured(step_per_unit=0.98 / 1024):
+    inputs = np.array([0.03, 0.315, 0.6, 0.885, 1.17])
+    core = {}
+    for side in ("p", "n"):
+        core.update({f"input_{side}": inputs, f"held_{side}": inputs + 0.001, f"step_per_unit_{side}": step_per_unit,
+                     f"step_spread_{side}": 0.001, f"coupling_{side}": 0.0007, f"droop_rate_{side}": 1.0})
+    return {"comparator_cm_v": np.array([0.6, 1.18]), "comparator_noise_v": np.array([1.2e-4, 1.3e-4]),
+            "comparator_offset_v": np.array([0.0, 1e-5]), "core": core}
+
+
+def test_parameters_follow_the_netlist_and_the_measured_attenuation(tmp_path):
+    parameters, report = model_parameters.build(settings(tmp_path), measured())
+    assert parameters.p.units == (423, 256, 148, 84, 48, 28, 16, 9, 5, 3, 2, 1)
+    assert parameters.digital_weights == (423, 256, 148, 84, 48, 28, 16, 9, 5, 3, 2, 1)
+    assert report["weight_disagreements"] == 0
+    assert report["alpha_p"] == pytest.approx(0.98)
+    assert report["unit_capacitance_ff"] == pytest.approx(14.045, rel=1e-3)
+    # 250 fF of routing in sar_core, 20 fF on the switch, 5 fF on the comparator
+    assert report["top_plate_elements_ff"] == pytest.approx(275.0)
+    assert parameters.p.total_capacitance == pytest.approx(14.045e-15 * 1024 / 0.98, rel=1e-3)
+    assert parameters.p.held_error[0] == pytest.approx(0.001, abs=1e-9)
+
+
+def test_a_weight_short_in_the_netlist_counts_as_a_disagreement(tmp_path):
+    text = (ROOT / "cells/sar_cdac.spice").read_text().replace("mult=148 m=148", "mult=148 m=147")
+    parameters, report = model_parameters.build(settings(tmp_path, text), measured())
+    assert parameters.p.units[2] == 147 and parameters.digital_weights[2] == 148
+    assert report["weight_disagreements"] == 1
+
+
+def test_missing_block_results_fail_with_a_message(tmp_path):
+    with pytest.raises(logs.RunError, match="no run log"):
+        model_parameters.read_runs(tmp_path, {"comparator_offset": "offset_mv = 0.01\n"},
+                                   {"vcm": "0.6", "vref": "1.2"})
+    header = tmp_path / "bare.spice"
+    header.write_text(".temp 27\n")
+    with pytest.raises(logs.RunError, match="no capacitor corner"):
+        model_parameters.capacitor_corner(header)
+
+
+def test_garbled_offset_figure_fails(tmp_path):
+    noise = tmp_path / "comparator_noise"
+    noise.mkdir()
+    (noise / "run.log").write_text("garbage\n")
+    with pytest.raises(logs.RunError, match="comparator_noise_post"):
+        model_parameters.read_runs(tmp_path, {"comparator_offset": "offset_mv = nan\n"},
+                                   {"vcm": "0.6", "vref": "1.2"})
+
+
+def test_environment_names_what_is_missing(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(logs.RunError, match="SIGNOFF_DIR"):
+        model_parameters.environment()
+
+
+def test_a_block_run_that_fails_is_reported(tmp_path):
+    deck = tmp_path / "broken" / "run.sp"
+    deck.parent.mkdir()
+    deck.write_text("broken\nXBAD a b nosuchcell\n.tran 1n 2n\n.end\n")
+    with pytest.raises(logs.RunError, match="block run failed: broken"):
+        blocks.run_decks([deck])

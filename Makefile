@@ -3,7 +3,7 @@
 BUILD := build
 IVERILOG := iverilog -g2012
 
-.PHONY: all setup controller logic layout layout-png test converter flow crossings mismatch clean
+.PHONY: all setup controller logic layout layout-png test converter flow crossings mismatch plots datasheet clean
 
 LAYOUT_CELLS := sar_comparator sar_latch sar_bootstrap
 PDK_ROOT ?= /opt/pdk
@@ -76,6 +76,15 @@ mismatch: setup layout
 	signoff sim signoff/sar_adc.toml converter --corner tt --samples 8 --out $(BUILD)/mismatch
 	python3 benches/mismatch_table.py $(BUILD)/mismatch/spec/converter > $(BUILD)/mismatch.md
 	cp $(BUILD)/mismatch.md doc/mismatch.md
+
+# The datasheet's pictures in doc/plots, from the model and tone folders that make test leaves
+plots:
+	python3 -m pip install -q --disable-pip-version-check -r requirements-plots.txt
+	python3 benches/datasheet_plots.py $(BUILD)/signoff/sar_adc/spec
+
+# The datasheet's table of rows, rewritten in place from the same run
+datasheet: plots
+	python3 benches/datasheet_table.py $(BUILD)/signoff/sar_adc/spec/values.csv doc/datasheet.md
 
 clean:
 	rm -rf $(BUILD)

@@ -13,23 +13,31 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np  # noqa: E402
 
 import model_parameters  # noqa: E402
-from sarmeas import blocks, fit, logs  # noqa: E402
+from sarmeas import CODES, LSB_V, blocks, logs  # noqa: E402
 from sarmodel import model  # noqa: E402
 
 SEEDS = range(40)
-ENDPOINTS_V = np.array([-1.14, 1.14])
+# transitions near the +-95% inputs
+LOW_CODE, HIGH_CODE = 14, 1010
 
 
 def endpoint_spread(parameters):
-    """Untrimmed offset (LSB) and gain error (%) of each seed's arrays, noiseless, from the +-95% codes."""
+    """Untrimmed offset (LSB) and gain error (%) of each seed's arrays, from its noiseless transitions.
+
+    The endpoint line runs through the transitions into the codes near the +-95% inputs, where
+    the transition into code c sits at c - 0.5, so that a spread far below one code still shows.
+    """
     offsets, gains = [], []
     for seed in SEEDS:
         eps_p, eps_n = model.draw_mismatch(parameters, np.random.default_rng(seed))
-        codes = model.convert(parameters, parameters.vcm + ENDPOINTS_V / 2, parameters.vcm - ENDPOINTS_V / 2,
-                              eps_p, eps_n)
-        line = fit.endpoint_line(ENDPOINTS_V, codes)
-        offsets.append(fit.offset_lsb(line))
-        gains.append(fit.gain_error_pct(line))
+        edges = model.code_edges(parameters, eps_p, eps_n)
+        low, high = edges[LOW_CODE - 1], edges[HIGH_CODE - 1]
+        if not np.all(np.isfinite([low, high])):
+            raise logs.RunError(f"seed {seed}: the transition into code {LOW_CODE} or {HIGH_CODE} "
+                                f"lies outside the input range")
+        codes_per_volt = (HIGH_CODE - LOW_CODE) / (high - low)
+        offsets.append(LOW_CODE - 0.5 - low * codes_per_volt - (CODES - 1) / 2)
+        gains.append((codes_per_volt * LSB_V - 1) * 100)
     return np.array(offsets), np.array(gains)
 
 

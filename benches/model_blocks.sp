@@ -1,9 +1,9 @@
 * model_blocks: held values, top-plate steps and droop of the core, for the model's parameters
 .include ../cells/sar_core.spice
 
-* The core runs as in the converter, with its clock and the comparator firing at every falling
-* edge, but sources take the controller's place so that each frame samples a known input and
-* then raises known weights. Frame n starts at 1.5 + 2n us with the bottom-plate reset, samples
+* The core runs as in the converter, with its clock and its comparator clocked, but sources
+* take the controller's place so that each frame samples a known input and then raises known
+* weights. Frame n starts at 1.5 + 2n us with the bottom-plate reset, samples
 * in cycles 1 to 3, and raises the 423 weight on the P side at cycle 5, on the N side at cycle
 * 7, then the 256 weight on the P side at cycle 9 and on the N side at cycle 11. Cycles 12 to 15
 * are left quiet for the droop.

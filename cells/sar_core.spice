@@ -4,7 +4,12 @@
 .subckt sar_core VDD VSS VREF VINP VINN CLK SAMPLE CTRLP10 CTRLP9 CTRLP8 CTRLP7 CTRLP6 CTRLP5 CTRLP4 CTRLP3 CTRLP2 CTRLP1 CTRLP0 CTRLN10 CTRLN9 CTRLN8 CTRLN7 CTRLN6 CTRLN5 CTRLN4 CTRLN3 CTRLN2 CTRLN1 CTRLN0 COMP
 
 * clock and sample buffers
-XBCLK CLK VSS VSS VDD VDD CLK_CMP sky130_fd_sc_hd__clkbuf_4
+* The comparator's clock is held high while SAMPLE is, so the comparator sits in reset through
+* tracking. A comparator that evaluated at cycle 3 and reset at the edge that opens the switches
+* left a signal-dependent kick on the held plates (+0.5% of gain with an S-shaped error, about
+* -68 dBc of third harmonic). CLK rises before the controller's SAMPLE falls, so CLK_CMP has no
+* glitch at that edge.
+XBCLK CLK SAMPLE_BUF VSS VSS VDD VDD CLK_CMP sky130_fd_sc_hd__or2_4
 CWCLK CLK_CMP VSS 5f
 XBSAMPLE SAMPLE VSS VSS VDD VDD SAMPLE_BUF sky130_fd_sc_hd__buf_4
 CWSAMPLE SAMPLE_BUF VSS 5f

@@ -6,7 +6,7 @@ plan. They worked concrete cases by hand and in numpy and ran no circuit simulat
 keeps each finding with its failing case, its severity, the fix now in the design, and the run
 that covers it. A second reading of the plan added R8, and R9 records a change made during design.
 R10 to R18 come from a second round, in which the first cut was read and run and the plan for the
-drawn core and the model was read.
+drawn core and the model was read. R19 records a change made while the model was built.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,14 @@ drawn core and the model was read.
      - Hold timed at ff_n40C_1v95 and setup at ss_n40C_1v60.
      - The flow bench (benches/flow.py) times one Liberty corner at a time with the 5% derate;
        rows ``flow_setup`` and ``flow_hold``.
+   * - R19
+     - The comparator evaluates at cycle 3 and resets at the rising edge that opens the switches,
+       so its kick lands on the plates as they are held. The model's block run found a held error
+       of S shape (+0.5% of gain, about -68 dBc of third harmonic), which the sampler bench, with
+       the comparator in reset, cannot see, and a model SNDR of 59.95 dB at tt.
+     - medium
+     - The comparator's clock passes through a kit OR gate with SAMPLE inside sar_core, so the
+       comparator stays in reset while the switches track. Its decisions in cycles 1 to 3 were
+       ignored already.
+     - The model bench's ``held_fit_residual`` figures and row ``model_sndr_stretch``; the
+       converter bench's gain error.

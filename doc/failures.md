@@ -75,4 +75,4 @@ With reltol = 1e-4 the switch configuration's held top plate wobbled by 10 to 50
 The first block run read each plate's droop across a window in which the other side's weight was raised, and found up to 1200 V/s on the lower plate against under 10 V/s in the sampler bench. The lower plate was following the higher one: in the comparator's reset phase the input pair's sources sit one threshold below the higher gate, so a step that lifts the higher plate pulls the other plate along through the lower device's gate capacitance (about 0.07% of the lift at tt). The block run now raises the four weights in cycles 5 to 11 and reads the droop over quiet cycles 12 to 15, and the coupling is its own model parameter, read only from steps that lift the higher plate.
 
 ## Held value bends near 0.4 V
-The model's first held-value fit was a cubic of the side's input over five frames, and left 0.19 mV of residual at tt. The held error of one plate is flat (-0.7 mV) below about 0.3 V and rises to +4.9 mV at 1.17 V, so the differential error is an S shape (+0.6% gain near zero input, +0.49% at 1.14 V). It sets the third harmonic of the model's tone near -68 dBc at tt and keeps the model's mean SNDR just under the 60 dB stretch there (59.95 dB). The same block run with the comparator's clock held high (the comparator kept in reset) gives a differential held error within 0.33 mV at +-1.14 V and a plain -0.03% gain, as the sampler bench does, so the bend comes from the clocked comparator: it leaves an evaluation at cycle 3 and resets at the rising edge that opens the switches. The cubic stays, with its residual printed. Holding the comparator in reset while SAMPLE is high would remove the bend; it is not built, because every binding row holds without it.
+The model's first held-value fit was a cubic of the side's input over five frames, and left 0.19 mV of residual at tt. The held error of one plate was flat (-0.7 mV) below about 0.3 V and rose to +4.9 mV at 1.17 V, so the differential error was an S shape (+0.6% gain near zero input, +0.49% at 1.14 V). It set the third harmonic of the model's tone near -68 dBc at tt and kept the model's mean SNDR just under the 60 dB stretch there (59.95 dB). The same block run with the comparator's clock held high (the comparator kept in reset) gave a differential held error within 0.33 mV at +-1.14 V and a plain -0.03% gain, as the sampler bench does, so the bend came from the clocked comparator: it evaluated at cycle 3 and reset at the rising edge that opens the switches. The comparator's clock now passes through a kit OR gate with SAMPLE, so it stays in reset while the switches track. In `signoff sim` runs of the model and converter benches at tt, the fit's residual fell to 0.001 mV, the model's mean SNDR rose to 60.9 dB and the converter's gain error fell from +2.38% to +2.08%.

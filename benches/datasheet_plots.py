@@ -226,8 +226,8 @@ def plot_spectrum(corner, run, out):
     axes.set_ylabel("Level (dBFS)")
     axes.text(0.02, 0.95, f"SNDR {sndr:.2f} dB\nSFDR {sfdr:.1f} dB", transform=axes.transAxes, va="top",
               bbox={"facecolor": "white", "edgecolor": "0.7"})
-    axes.set_title(f"Model at {corner.name} (lowest mean SNDR), seed {seed} (lowest SNDR): "
-                   f"{len(codes)} points at 500 kS/s", fontsize=TITLE_SIZE)
+    axes.set_title(f"Model at {corner.name} (lowest mean SNDR), seed {seed} (lowest SNDR), "
+                   f"{len(codes)} samples", fontsize=TITLE_SIZE)
     return save(figure, out, "model_spectrum"), seed, sndr, sfdr
 
 

@@ -62,12 +62,13 @@ def read_values(path):
 
 
 def limit(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"≥ {row['min']:g}")
-    if "max" in row:
-        parts.append(f"≤ {row['max']:g}")
-    text = " and ".join(parts) if parts else "reported"
+    if "min" not in row and "max" not in row:
+        return "reported"
+    if "min" in row and "max" in row and row["min"] == -row["max"]:
+        text = f"±{row['max']:g}"
+    else:
+        text = " and ".join(([f"≥ {row['min']:g}"] if "min" in row else [])
+                            + ([f"≤ {row['max']:g}"] if "max" in row else []))
     return text + (" (stretch)" if row.get("stretch") else "")
 
 

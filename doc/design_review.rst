@@ -61,7 +61,7 @@ drawn core and the model was read. R19 records a change made while the model was
        kit's 1.8 V devices.
      - low
      - None in the circuit. The bootstrap keeps its switch's V_GS near 0.92 VDD.
-     - Datasheet caveat (the datasheet is not written yet).
+     - Caveat in the datasheet, section Operating conditions and caveats.
    * - R8
      - A clocked comparator gives .noise neither an operating point nor a stop frequency. With
        gm = 0.5 mS, gamma = 1 and 0.15 ns of integration at 125 C the noise is 0.54 mV, but a

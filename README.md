@@ -22,51 +22,52 @@ below it, so a wrong early decision is corrected later.
 ```
 
 A conversion takes 16 clocks of 8 MHz. The bottom plates return to VSS at cycle 0, the switches
-track during cycles 1 to 3, and the comparator decides at the falling edges of cycles 4 to 15.
+track during cycles 1 to 3 with the comparator held in reset, and the comparator decides at the
+falling edges of cycles 4 to 15.
 Full scale is ±1.2 V differential (1 LSB = 2.34 mV) around a 0.6 V common mode, with VREF =
 1.2 V.
 
 ## Results
 
+The full datasheet, with every row at every corner, the ports and timing, the offset and gain
+spread, the power split, the areas and the plots, is [doc/datasheet.md](doc/datasheet.md).
+
 The comparator, the SR latch and the bootstrapped switch are drawn, and every bench simulates
 their extracted netlists (capacitance only). The arrays stay schematic, with 0.25 pF of
-estimated routing on each top plate, and the kit's buffers are simulated from the kit's own
-layouts, extracted. signoff labels a row "met on the schematic" whenever its bench holds an
-undrawn cell, which for the converter, tone, sampler and step benches is always the arrays.
-The figures below come from one whole run of `.ci/run` on a clean clone of this revision
-(every configuration's sign-off at once, 563 s wall and 44 CPU minutes on 8 cores, bound by the
-main configuration's tone). The converter and the tone run on transistors with the controller in ngspice's
-d_cosim on Icarus. Corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C), ss_hot (1.62 V,
-125 °C) and ff_hot (1.98 V, 125 °C).
+estimated routing on each top plate, and the kit's buffers and clock gate are simulated from the
+kit's own layouts, extracted. signoff labels a row "met on the schematic" whenever its bench holds
+an undrawn cell, which for the converter, tone, sampler, step, model and agreement benches is
+always the arrays. The figures below come from one whole run of `.ci/run` on a clean clone of
+revision 078b2cc (every configuration's sign-off at once, 717 s wall and 73 CPU minutes on 8
+cores). The converter and the tone run on transistors with the controller in ngspice's d_cosim on
+Icarus. The model takes its parameters from block runs of the same netlists at the same corner.
+Corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C), ss_hot (1.62 V, 125 °C) and ff_hot
+(1.98 V, 125 °C).
 
-| Row (limit) | Bench | tt | ss_cold | ss_hot | ff_hot |
+| Row (limit) | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| dc_codes, worst of six DC inputs after endpoint fit (≤ 2 LSB) | converter | 0.60 | 0.40 | 0.40 | 0.40 |
-| startup, first conversion after power-up (≤ 2 LSB) | converter | 1.31 | 0.45 | 0.44 | 0.27 |
-| Range margin of the ±95% codes (LSB) | converter | 13 | 15 | 15 | 11 |
-| Gain error, untrimmed (%) | converter | +2.38 | +2.08 | +2.08 | +2.90 |
-| Offset error, untrimmed, nominal (LSB) | converter | -0.5 | 0 | 0 | 0 |
-| Lowest top plate after reset (mV) | converter | +5.8 | +0.7 | +10.1 | +0.6 |
-| tone_tt, worst error against the fitted sine (≤ 2 LSB) | tone | 0.26 | | | |
-| power_tt, VDD and VREF at 500 kS/s (≤ 150 µW, stretch 80) | tone | 15.4 µW | | | |
-| sampler_sfdr at 238.3 kHz, -1 dBFS (≥ 66 dB) | sampler | 106.6 | 105.7 | 108.3 | 96.1 |
-| Hold droop over 1.5 µs (LSB) | sampler | 0.070 | 0.047 | 0.058 | 0.083 |
-| comparator_noise, worse CM, .noise estimate (≤ 0.5 mV) | comparator_noise | | | 0.165 | 0.191 |
-| comparator_offset, sigma of 40 samples at 1.18 V CM (≤ 5 mV) | comparator_offset | 2.67 mV | | | |
-| comparator_decision, 1 mV at 0.6 V CM (≤ 30 ns) | comparator_decision | 15.7 | 25.6 | 24.4 | 11.6 |
-| cdac_settle, 55 ns after a step (≤ 0.25 LSB) | cdac_step | 0.038 | 0.038 | 0.061 | 0.069 |
-| comparator_balance_high, nominal offset at 1.18 V CM (±0.25 mV) | comparator_offset | -0.01 | +0.01 | -0.01 | +0.03 |
-| comparator_balance_low, nominal offset at 0.6 V CM (±0.25 mV) | comparator_offset | -0.01 | +0.01 | -0.01 | +0.03 |
-| comparator_int_match, C(int_p) - C(int_n) (±0.25 fF) | comparator_balance | -0.111 | -0.111 | -0.112 | -0.112 |
+| dc_codes, worst of six DC inputs after endpoint fit (≤ 2 LSB) | transistors | 0.40 | 0.60 | 0.60 | 0.40 |
+| startup, first conversion after power-up (≤ 2 LSB) | transistors | 0.45 | 0.29 | 0.29 | 0.60 |
+| Gain error, untrimmed (%) | transistors | +2.08 | +1.67 | +1.67 | +2.49 |
+| tone_tt, worst error against the fitted sine (≤ 2 LSB) | transistors | 0.49 | | | |
+| power_tt, VDD and VREF at 500 kS/s (≤ 150 µW, stretch 80) | transistors | 14.4 µW | | | |
+| sampler_sfdr at 238.3 kHz, -1 dBFS (≥ 66 dB) | transistors | 106.6 | 105.7 | 108.3 | 96.1 |
+| comparator_noise, worse CM (≤ 0.5 mV) | extracted, .noise estimate | | | 0.165 | 0.191 |
+| comparator_offset, sigma of 40 seeds (≤ 5 mV) | extracted | 2.67 mV | | | |
+| model_sndr, mean of 40 seeds (≥ 58 dB, stretch 60) | model | 60.92 | 61.01 | 60.79 | 60.89 |
+| model_dnl, worst of 40 seeds (≤ 0.7 LSB) | model | 0.22 | 0.19 | 0.20 | 0.27 |
+| model_missing_codes, sum of 40 seeds (0) | model | 0 | 0 | 0 | 0 |
+| model_agreement, six DC codes (≤ 2 LSB) | model and transistors | 0 | 1 | 0 | 1 |
+| logic_bench failures (0), logic_codes (≥ 1024), logic_reset (0) | RTL in Icarus | 0, 1024, 0 | | | |
+| flow_routed (0), flow_setup and flow_hold slack (≥ 0 ns) | routed netlist | 0, 2.38, 0.14 | | | |
+| Controller power at 8 MHz, reported | routed netlist | 56 µW | | | |
 
-The power splits into 9.9 µW from VDD and 5.5 µW from VREF. The gain error is positive because
+The power splits into 8.9 µW from VDD and 5.5 µW from VREF. The gain error is positive because
 the DAC steps are scaled by the top-plate attenuation α = C_array/(C_array + C_par) while the
-input is not. The nominal offset error is a single code at one endpoint (-1.14 V converts to 13
-at tt and to 14 at the other corners), and the start-up error at tt is the same code seen through
-the endpoint line. The untrimmed offset over mismatch is in doc/mismatch.md. At 0.6 V CM the
-comparator's offset sigma is 2.64 mV over the same 40 samples, and its noise 0.151 mV (ss_hot)
-and 0.176 mV (ff_hot). The noise agrees with the charge formula 2·U_T·sqrt(γ·n·q/Q_int) within
-10%. The nominal offsets of the drawn comparator sit at the offset search's resolution (0.02 mV).
+input is not. The model measures α electrically on the top plate (0.976 to 0.983) and prints the
+sum of the netlist's capacitors beside it as a cross-check (about 41 fF of device capacitance per
+top plate is not in that sum). The comparator's project rows (decision time, nominal offsets,
+int_p/int_n balance) and the array's settling row are in the datasheet.
 
 The drawn cells have their own configurations (kind analog), each with DRC in the kit's KLayout
 deck and in Magic, LVS and the cell's own rows at the four corners:
@@ -80,19 +81,21 @@ deck and in Magic, LVS and the cell's own rows at the four corners:
 | sar_bootstrap (one side) | 1313 | bootstrap_ron (≤ 150 Ω) | 50.7 | 56.8 | 85.9 | 57.2 |
 | | | bootstrap_droop (≤ 0.5 LSB) | 0.0004 | 0.0021 | 0.0128 | 0.0154 |
 
-Two planted faults run in every sign-off of the main configuration, each on a patched copy with
-its layout rebuilt. comparator_narrow_pair enters the input pair 3.2 µm wide instead of 32 µm and
-is caught by comparator_decision (56.3 ns at ss_cold), and comparator_no_dummies leaves the
-pair's dummy fingers out of the layout script and is caught by the test of the drawn pair.
+Four planted faults run in every sign-off of the main configuration, each on a patched copy.
+comparator_narrow_pair enters the input pair 3.2 µm wide instead of 32 µm and is caught by
+comparator_decision with the layout rebuilt; comparator_no_dummies leaves the pair's dummy
+fingers out of the layout script and is caught by the test of the drawn pair;
+cdac_weight_short enters the array's 148 weight with m=147 and is caught by model_dnl (the
+model, which reads the netlist's weights, finds about 4 missing codes a seed); and
+ctrl_weight_swapped types the controller's 84 weight as 48 and is caught by the controller's
+bench.
 
 Every block's shortest bench also holds its rows at the four crossings of process, supply,
 temperature and passives (doc/crossings.md, from `make crossings`). Over 8 mismatch seeds at tt
-the converter's untrimmed offset has a standard deviation of 1.07 LSB (2.5 mV, worst +2.5 LSB),
-in line with the comparator's 2.67 mV offset sigma, and the gain error stays at +2.385% because
-the arrays' mismatch moves the ±95% codes by less than a code (doc/mismatch.md, from
-`make mismatch`, on the same netlists as the table above). Rows not built yet (the model, the agreement
-of model and transistors, the controller's bench and its OpenROAD flow) stand in
-`signoff/pending`.
+the converter's untrimmed offset has a standard deviation of 0.89 LSB (mean -0.25 LSB), in line
+with the comparator's 2.67 mV offset sigma, and the gain error stays at +2.076% because the
+arrays' mismatch moves the ±95% codes by less than a code (doc/mismatch.md, from `make
+mismatch`, on the netlists of revision 078b2cc).
 
 ## Layout
 
@@ -118,17 +121,20 @@ pair's common centroid, its ABBA order and its dummies. The pictures are made by
 | `cells/` | One SPICE subcircuit a block: sar_bootstrap, sar_cdac, sar_comparator, sar_latch, and the top level sar_core that the benches include |
 | `layout/` | One Magic script a drawn cell, and the renderer of the layout pictures |
 | `rtl/` | The controller sar_ctrl and its d_cosim shell |
-| `benches/` | ngspice decks and their post scripts |
-| `sarmeas/` | Measurement code: weighted sum, endpoint fit, sine fit, spectra |
-| `tests/` | pytest tests of the measurement code and of the drawn comparator's pair, and the planted faults |
+| `flow/` | The controller's OpenROAD flow settings (sky130_fd_sc_hd, 125 ns, slow and fast corners) and its per-corner timing script |
+| `benches/` | ngspice decks and their post scripts; the model, agreement, controller (Icarus, under logic/) and flow benches; the datasheet's plot and table generators |
+| `sarmeas/` | Measurement code: weighted sum, endpoint fit, sine fit, spectra, and the model's block runs |
+| `sarmodel/` | The numpy model: the charge equations of a conversion, and the weights read from the array netlist, the RTL and the kit's MIM mismatch |
+| `tests/` | pytest tests of the measurement code, the model, the bench parsers and the drawn comparator's pair, and the planted faults |
 | `signoff/` | The main configuration with its copy of the specification's limits, one configuration a drawn cell, the crossings sweep (sweeps/) and the open items |
-| `doc/` | The design review table, the design failure notes, the crossings and mismatch records and the layout pictures |
+| `doc/` | The datasheet and its plots, the design review table, the design failure notes, the crossings and mismatch records and the layout pictures |
 
 ## Running
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Magic and netgen (all as installed
-on the `chip` machines, with the SKY130 kit under PDK_ROOT), Python 3 with numpy, pytest and
-klayout, and `signoff`, the project's sign-off command.
+The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Magic, netgen, OpenROAD, Yosys and
+OpenROAD-flow-scripts under FLOW_HOME (all as installed on the `chip` machines, with the SKY130 kit
+under PDK_ROOT), Python 3 with numpy, pytest and klayout (matplotlib for the plots), and `signoff`,
+the project's sign-off command.
 Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. `SIGNOFF OPEN` means that all
 that failed stands in `signoff/pending`.
 
@@ -138,6 +144,9 @@ make layout      # draws the comparator, latch and switch into build/layout/
 make test        # the tests, then signoff run on every configuration in signoff/, all at once
 make crossings   # outside CI: each block's shortest bench at the crossings (doc/crossings.md)
 make mismatch    # outside CI: the converter at tt over 8 mismatch seeds (doc/mismatch.md)
+make logic       # the controller's self-checking bench and reset test in Icarus
+make flow        # the controller through OpenROAD, timed at the slow and fast corners
+make datasheet   # after make test: the datasheet's plots and its table of rows
 ```
 
 `make converter` prints the seven codes of the converter bench (a start-up conversion and six DC

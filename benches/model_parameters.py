@@ -102,9 +102,9 @@ def build(settings, measured):
         report[f"step_spread_{side}_pct"] = core[f"step_spread_{side}"] * 100
 
     # Cross-check only: the capacitor elements on the top plate miss the devices' own capacitance.
-    elements = (blocks.capacitors_on((ROOT / "cells" / "sar_core.spice").read_text(), "sar_core", "TOPP")
-                + blocks.capacitors_on(netlist_text, "sar_bootstrap", "VTOP")
-                + blocks.capacitors_on(netlist_text, "sar_comparator", "INP")
+    elements = (netlist.capacitors_on((ROOT / "cells" / "sar_core.spice").read_text(), "sar_core", "TOPP")
+                + netlist.capacitors_on(netlist_text, "sar_bootstrap", "VTOP")
+                + netlist.capacitors_on(netlist_text, "sar_comparator", "INP")
                 + array.other_capacitance)
     array_capacitance = array_units * unit_capacitance
     report["alpha_element_sum"] = array_capacitance / (array_capacitance + elements)

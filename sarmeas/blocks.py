@@ -177,36 +177,6 @@ def fit_held_error(inputs, held, degree=3):
     return coefficients, float(np.max(np.abs(residual)))
 
 
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
-
-
-def spice_value(text):
-    match = SPICE_NUMBER.match(text.strip())
-    if not match:
-        raise logs.RunError(f"{text!r} is not a SPICE number")
-    return float(match.group(1)) * SUFFIX.get((match.group(2) or "").lower(), 1.0)
-
-
-def subcircuit(text, name):
-    """Lines of one subcircuit, continuation lines joined."""
-    joined = re.sub(r"\n\+", " ", text)
-    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s+(.*?)^\.ends\b", joined)
-    if not match:
-        raise logs.RunError(f"subcircuit {name} is not in the netlist")
-    return match.group(1).splitlines()
-
-
-def capacitors_on(text, name, node):
-    """Sum of the plain capacitor elements of subcircuit name that touch node (F)."""
-    total = 0.0
-    for line in subcircuit(text, name)[1:]:
-        fields = line.split()
-        if len(fields) >= 4 and fields[0][0] in "cC" and node.lower() in (fields[1].lower(), fields[2].lower()):
-            total += spice_value(fields[3])
-    return total
-
-
 def kit_parameter(path, name):
     """A kit parameter of the form '.param NAME = {a+corner_factor*b} + ...', at corner_factor 1."""
     text = Path(path).read_text()

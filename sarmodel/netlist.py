@@ -112,6 +112,16 @@ def _subcircuit(statements, name):
     return ports, body
 
 
+def capacitors_on(text, subckt, node):
+    """Sum (F) of the plain capacitor elements of a subcircuit that touch node."""
+    _, body = _subcircuit(_statements(text), subckt.lower())
+    total = 0.0
+    for tokens in body:
+        if tokens[0][0] == "c" and len(tokens) >= 4 and node.lower() in tokens[1:3]:
+            total += spice_number(tokens[3], f"{subckt} {tokens[0]}")
+    return total
+
+
 def _instance(tokens):
     positional, params = [], {}
     for token in tokens[1:]:

@@ -73,18 +73,6 @@ def test_held_error_fit_recovers_a_cubic():
         blocks.fit_held_error(inputs, np.full(5, np.nan))
 
 
-def test_spice_values_and_capacitors_on_a_node():
-    assert blocks.spice_value("250f") == pytest.approx(250e-15)
-    assert blocks.spice_value("7.3726e-16") == pytest.approx(7.3726e-16)
-    assert blocks.spice_value("1.5p") == pytest.approx(1.5e-12)
-    with pytest.raises(logs.RunError, match="not a SPICE number"):
-        blocks.spice_value("ten")
-    netlist = (".subckt cell A B TOP\nC1 TOP B 10f\nC2 A TOP\n+ 5f\nC3 A B 1p\nX1 TOP B cap w=1\n.ends cell\n")
-    assert blocks.capacitors_on(netlist, "cell", "top") == pytest.approx(15e-15)
-    with pytest.raises(logs.RunError, match="subcircuit other"):
-        blocks.capacitors_on(netlist, "other", "TOP")
-
-
 def test_write_deck_reads_in_project_includes(tmp_path):
     deck = blocks.write_deck(blocks.BENCHES / "converter.sp", tmp_path / "run", "/kit/header.spice",
                              "/run/cells.spice")

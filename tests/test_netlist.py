@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from sarmodel.netlist import MimMismatch, mim_mismatch, read_array, read_rtl_weights, spice_number
+from sarmodel.netlist import (MimMismatch, capacitors_on, mim_mismatch, read_array, read_rtl_weights,
+                              spice_number)
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = (ROOT / "cells" / "sar_cdac.spice").read_text()
@@ -208,3 +209,15 @@ def test_missing_kit_or_corner_fails(tmp_path):
         mim_mismatch(tmp_path, "nom")
     with pytest.raises(ValueError, match="nom, high, low"):
         mim_mismatch(PDK_ROOT, "typical")
+
+
+def test_spice_values_and_capacitors_on_a_node():
+    assert spice_number("250f", "here") == pytest.approx(250e-15)
+    assert spice_number("7.3726e-16", "here") == pytest.approx(7.3726e-16)
+    assert spice_number("1.5p", "here") == pytest.approx(1.5e-12)
+    with pytest.raises(ValueError, match="not a number"):
+        spice_number("ten", "here")
+    netlist = (".subckt cell A B TOP\nC1 TOP B 10f\nC2 A TOP\n+ 5f\nC3 A B 1p\nX1 TOP B cap w=1\n.ends cell\n")
+    assert capacitors_on(netlist, "cell", "top") == pytest.approx(15e-15)
+    with pytest.raises(ValueError, match="subcircuit other"):
+        capacitors_on(netlist, "other", "TOP")

@@ -22,7 +22,8 @@ def main():
     folder = Path(settings["dir"])
 
     decks = model_parameters.block_decks(folder, settings["header"], settings["netlist"], extra=("converter",))
-    texts = dict(zip(decks, blocks.run_decks(decks.values())))
+    texts, restarted = blocks.run_decks(decks.values())
+    texts = dict(zip(decks, texts))
     measured = model_parameters.read_runs(folder, texts, settings)
     parameters, report = model_parameters.build(settings, measured)
 
@@ -43,6 +44,7 @@ def main():
         print(f"{name} = {report[name]:.6g}")
     for n, (volts, seen, expected) in enumerate(zip(differential, transistor, predicted), start=1):
         print(f"input_{n} = {volts:+.4f}  transistors {seen}, model {expected}, gap {expected - seen:+d}")
+    print(f"deadlock_restarts = {restarted}")
     print(f"code_gap_lsb = {np.max(np.abs(predicted - transistor)):.0f}")
 
 

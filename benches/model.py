@@ -47,7 +47,8 @@ def main():
     folder = Path(settings["dir"])
 
     decks = model_parameters.block_decks(folder, settings["header"], settings["netlist"])
-    texts = dict(zip(decks, blocks.run_decks(decks.values())))
+    texts, restarted = blocks.run_decks(decks.values())
+    texts = dict(zip(decks, texts))
     measured = model_parameters.read_runs(folder, texts, settings)
     parameters, report = model_parameters.build(settings, measured)
     simulated = time.time()
@@ -75,6 +76,7 @@ def main():
     print(f"worst_dnl_seed = {list(SEEDS)[worst]}")
     print(f"lowest_sndr_db = {min(run.seed_sndr_db):.3f}")
     print(f"block_runs_s = {simulated - started:.1f}")
+    print(f"deadlock_restarts = {restarted}")
     print(f"model_s = {time.time() - simulated:.1f}")
 
     print(f"sndr_db = {run.sndr_db:.3f}")

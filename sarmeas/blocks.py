@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -64,32 +65,70 @@ def write_deck(bench, folder, header, netlist):
     return deck
 
 
-def run_decks(decks):
-    """Run each deck with ngspice in its own folder, all at once, and return each run.log's text.
+# ngspice 45's Icarus shim (ivlng) can deadlock at start-up, both of its threads waiting on a
+# condition that neither will signal. Such a run gains no CPU time at all, while a run that is
+# merely starved still gains some, so a run idle for STALL_S is killed and started again.
+STALL_S = 120
+RESTARTS = 2
+POLL_S = 5
 
-    A non-zero exit, an error line or an empty log fails the whole set.
+
+def cpu_seconds(process):
+    """User and system time of a running process, from /proc."""
+    try:
+        fields = Path(f"/proc/{process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+    except OSError:
+        return None
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def start(deck):
+    log = open(deck.parent / "run.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT)
+    return {"deck": deck, "process": process, "log": log, "cpu": 0.0, "since": time.monotonic(), "restarts": 0}
+
+
+def run_decks(decks):
+    """Run each deck with ngspice in its own folder, all at once, and return each run.log's text
+    and the number of runs restarted after a deadlock.
+
+    A non-zero exit, an error line, an empty log or a run that deadlocks more than RESTARTS
+    times fails the whole set.
     """
-    running = []
-    for deck in decks:
-        deck = Path(deck)
-        log = open(deck.parent / "run.log", "w")
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
-                                   stderr=subprocess.STDOUT)
-        running.append((deck, process, log))
+    runs = [start(Path(deck)) for deck in decks]
+    restarted = 0
+    while any(run["process"].poll() is None for run in runs):
+        time.sleep(POLL_S)
+        for run in runs:
+            if run["process"].poll() is not None:
+                continue
+            used = cpu_seconds(run["process"])
+            if used is None or used > run["cpu"]:
+                run["cpu"], run["since"] = used or run["cpu"], time.monotonic()
+            elif time.monotonic() - run["since"] > STALL_S:
+                run["process"].kill()
+                run["process"].wait()
+                run["log"].close()
+                if run["restarts"] == RESTARTS:
+                    raise logs.RunError(f"block run failed: {run['deck'].parent.name} deadlocked "
+                                        f"{RESTARTS + 1} times")
+                restarts = run["restarts"] + 1
+                run.update(start(run["deck"]), restarts=restarts)
+                restarted += 1
+
     texts, failures = [], []
-    for deck, process, log in running:
-        status = process.wait()
-        log.close()
-        text = (deck.parent / "run.log").read_text(errors="replace")
-        errors = NGSPICE_ERROR.findall(text)
-        if status != 0 or errors or not text.strip():
-            first = NGSPICE_ERROR.search(text)
-            failures.append(f"{deck.parent.name}: ngspice exit {status}"
+    for run in runs:
+        status = run["process"].wait()
+        run["log"].close()
+        text = (run["deck"].parent / "run.log").read_text(errors="replace")
+        first = NGSPICE_ERROR.search(text)
+        if status != 0 or first or not text.strip():
+            failures.append(f"{run['deck'].parent.name}: ngspice exit {status}"
                             + (f", {first.group(0).strip()}" if first else ""))
         texts.append(text)
     if failures:
         raise logs.RunError("block run failed: " + "; ".join(failures))
-    return texts
+    return texts, restarted
 
 
 def run_post(script, folder):

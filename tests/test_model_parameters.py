@@ -96,3 +96,33 @@ def test_a_block_run_that_fails_is_reported(tmp_path):
     deck.write_text("broken\nXBAD a b nosuchcell\n.tran 1n 2n\n.end\n")
     with pytest.raises(logs.RunError, match="block run failed: broken"):
         blocks.run_decks([deck])
+
+
+def fake_ngspice(folder, body):
+    """An ngspice stand-in on PATH that runs body in place of a simulation."""
+    program = folder / "bin" / "ngspice"
+    program.parent.mkdir()
+    program.write_text("#!/bin/sh\n" + body + "\n")
+    program.chmod(0o755)
+    return f"{program.parent}:{os.environ['PATH']}"
+
+
+def test_a_deadlocked_block_run_is_restarted_and_then_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "stuck" / "run.sp"
+    deck.parent.mkdir()
+    deck.write_text("stuck\n.end\n")
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "echo started; exec sleep 60"))
+    monkeypatch.setattr(blocks, "STALL_S", 0.5)
+    monkeypatch.setattr(blocks, "POLL_S", 0.1)
+    with pytest.raises(logs.RunError, match="stuck deadlocked 3 times"):
+        blocks.run_decks([deck])
+
+
+def test_a_finished_block_run_counts_no_restart(tmp_path, monkeypatch):
+    deck = tmp_path / "quick" / "run.sp"
+    deck.parent.mkdir()
+    deck.write_text("quick\n.end\n")
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "echo figure = 1"))
+    monkeypatch.setattr(blocks, "POLL_S", 0.1)
+    texts, restarted = blocks.run_decks([deck])
+    assert texts == ["figure = 1\n"] and restarted == 0

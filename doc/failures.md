@@ -76,3 +76,6 @@ The first block run read each plate's droop across a window in which the other s
 
 ## Held value bends near 0.4 V
 The model's first held-value fit was a cubic of the side's input over five frames, and left 0.19 mV of residual at tt. The held error of one plate was flat (-0.7 mV) below about 0.3 V and rose to +4.9 mV at 1.17 V, so the differential error was an S shape (+0.6% gain near zero input, +0.49% at 1.14 V). It set the third harmonic of the model's tone near -68 dBc at tt and kept the model's mean SNDR just under the 60 dB stretch there (59.95 dB). The same block run with the comparator's clock held high (the comparator kept in reset) gave a differential held error within 0.33 mV at +-1.14 V and a plain -0.03% gain, as the sampler bench does, so the bend came from the clocked comparator: it evaluated at cycle 3 and reset at the rising edge that opens the switches. The comparator's clock now passes through a kit OR gate with SAMPLE, so it stays in reset while the switches track. In `signoff sim` runs of the model and converter benches at tt, the fit's residual fell to 0.001 mV, the model's mean SNDR rose to 60.9 dB and the converter's gain error fell from +2.38% to +2.08%.
+
+## Converter run of the agreement bench hung
+In one whole CI run the agreement bench's converter at ff_hot stopped after one second of CPU time and never finished. A debugger showed both threads of ngspice 45's Icarus shim (ivlng) waiting on their condition variables, the simulator in `cr_yield_to_sim` and the Verilog side in `run_vvp`, so each waits for the other. It is a start-up race in the shim, not in the deck: the same deck at the other three corners, and in earlier runs, finished. The model's and the agreement's block runs now restart a run that has gained no CPU time for 120 s, at most twice, and print the count as `deadlock_restarts`. The signoff command's own converter and tone runs use the same shim and have no such restart, so a hang there ends at the command's time-out and fails CI.

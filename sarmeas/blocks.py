@@ -1,5 +1,6 @@
 """Short block simulations behind the model: decks, runs, and the parameters read from them."""
 
+import itertools
 import os
 import re
 import subprocess
@@ -14,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
 INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.I | re.M)
+COSIM_ARGS = re.compile(r'sim_args=\["([^"]+)"\]')
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b.*$", re.I | re.M)
 
 # model_blocks.sp: frames, clock and the cycles at which each weight is raised
@@ -57,9 +59,20 @@ def write_deck(bench, folder, header, netlist):
     if not lines or not lines[0].strip():
         raise logs.RunError(f"{bench} has no title line")
     body = inline("\n".join(lines[1:]), bench.parent)
-    text = f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+
+    # ngspice lower-cases the deck, sim_args too, so a co-simulation image is reached through
+    # a lower-case link in the run folder, as signoff does for its own decks.
+    links = itertools.count()
+
+    def link(match):
+        name = f"cosim{next(links)}"
+        (folder / name).unlink(missing_ok=True)
+        (folder / name).symlink_to(Path(match.group(1)))
+        return f'sim_args=["./{name}"]'
+    body = COSIM_ARGS.sub(link, body)
+    text = f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
     deck = folder / "run.sp"
     deck.write_text(text)
     return deck

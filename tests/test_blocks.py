@@ -80,7 +80,8 @@ def test_write_deck_reads_in_project_includes(tmp_path):
     lines = text.splitlines()
     assert lines[1:3] == [".include /kit/header.spice", ".include /run/cells.spice"]
     assert ".subckt sar_core" in text
-    assert "$ROOT" not in text and str(blocks.ROOT / "build" / "sar_ctrl.vvp") in text
+    assert "$ROOT" not in text and 'sim_args=["./cosim0"]' in text
+    assert (tmp_path / "run" / "cosim0").resolve() == (blocks.ROOT / "build" / "sar_ctrl.vvp").resolve()
     empty = tmp_path / "empty.sp"
     empty.write_text("\n.end\n")
     with pytest.raises(logs.RunError, match="no title line"):

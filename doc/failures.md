@@ -79,3 +79,6 @@ The model's first held-value fit was a cubic of the side's input over five frame
 
 ## Converter run of the agreement bench hung
 In one whole CI run the agreement bench's converter at ff_hot stopped after one second of CPU time and never finished. A debugger showed both threads of ngspice 45's Icarus shim (ivlng) waiting on their condition variables, the simulator in `cr_yield_to_sim` and the Verilog side in `run_vvp`, so each waits for the other. It is a start-up race in the shim, not in the deck: the same deck at the other three corners, and in earlier runs, finished. The model's and the agreement's block runs now restart a run that has gained no CPU time for 120 s, at most twice, and print the count as `deadlock_restarts`. The signoff command's own converter and tone runs use the same shim and have no such restart, so a hang there ends at the command's time-out and fails CI.
+
+## Agreement bench found no codes in a clone with capitals in its path
+In a clone under a folder with capitals in its name, every corner of the agreement bench failed with "0 codes in the converter's log". ngspice lower-cases the deck it reads, sim_args of the d_cosim model too, so the controller's image was looked for at a path that does not exist, and the converter ran with no controller (the bench failed loud on the missing codes). The decks that the model's block runs write now reach the image through a lower-case link in their run folder, as signoff does for its own decks.

@@ -41,10 +41,10 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl cells/%.spice
 	test -s $@ || { cat $(BUILD)/layout/$*.log; echo "layout: no $@"; exit 1; }
 
 # The committed pictures in doc/layout are made from the built GDS by this target.
-layout-png: layout
+layout-png: setup layout
 	python3 layout/render.py $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 
-converter: setup
+converter: setup layout
 	signoff sim signoff/sar_adc.toml converter --corner tt
 
 # The controller through OpenROAD to the routed block, timed at the slow and fast corners

@@ -1,4 +1,4 @@
-* cdac_step bench: bottom-plate step settling of one array
+* cdac_step bench: bottom-plate step settling of one array, read at the comparisons
 
 * supplies
 VDD VDD 0 {vdd}
@@ -8,8 +8,14 @@ RREF VREFS VREF 10
 VCMS VCMS 0 {vcm}
 RCM VCMS VCM 100
 
-* precharge, on until 40 ns and again from 420 ns to 1400 ns
-VPRE PRE_IN 0 PWL(0 {vdd} 40n {vdd} 41n 0 420n 0 421n {vdd} 1400n {vdd} 1401n 0)
+* Clock as in the converter, rising edges at multiples of 125 ns. The comparator fires at every
+* falling edge through the core's or2_4 with SAMPLE low, so its kick on TOP is in every reading.
+VCLK CLK_IN 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
+XBCLK CLK_IN 0 0 VLOGIC VLOGIC CLK_BUF sky130_fd_sc_hd__clkbuf_4
+XBCMP CLK_BUF 0 0 0 VDD VDD CLK sky130_fd_sc_hd__or2_4
+
+* precharge, on until 150 ns
+VPRE PRE_IN 0 PWL(0 {vdd} 150n {vdd} 151n 0)
 XBPRE PRE_IN 0 0 VLOGIC VLOGIC PRE sky130_fd_sc_hd__buf_2
 
 * TOP is set to vcm through a long-channel NMOS that is off during every step. It loads TOP
@@ -17,31 +23,37 @@ XBPRE PRE_IN 0 0 VLOGIC VLOGIC PRE sky130_fd_sc_hd__buf_2
 * terminals, and its leakage moves TOP by well under 0.01 LSB over a settle window.
 XMPRE VCM PRE TOP 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* steps: MSB at 100 ns and back at 440 ns, then CTRL9, CTRL7 and CTRL5 at 1500, 1800 and 2100 ns
-VC10 C10_IN 0 PWL(0 {vdd} 100n {vdd} 101n 0 440n 0 441n {vdd})
-VC9 C9_IN 0 PWL(0 {vdd} 1500n {vdd} 1501n 0)
-VC7 C7_IN 0 PWL(0 {vdd} 1800n {vdd} 1801n 0)
-VC5 C5_IN 0 PWL(0 {vdd} 2100n {vdd} 2101n 0)
+* Steps at the rising edges of 250, 1375, 2500 and 3625 ns: CTRL10, CTRL9, CTRL7, CTRL5. Each
+* passes the controller's 100 ps edge, its output buffer and the core's control buffer.
+VC10 C10_IN 0 PWL(0 {vdd} 250.1n {vdd} 250.2n 0)
+VC9 C9_IN 0 PWL(0 {vdd} 1375.1n {vdd} 1375.2n 0)
+VC7 C7_IN 0 PWL(0 {vdd} 2500.1n {vdd} 2500.2n 0)
+VC5 C5_IN 0 PWL(0 {vdd} 3625.1n {vdd} 3625.2n 0)
 VHIGH HIGH_IN 0 {vdd}
-XB10 C10_IN 0 0 VLOGIC VLOGIC CTRL10 sky130_fd_sc_hd__buf_2
-XB9 C9_IN 0 0 VLOGIC VLOGIC CTRL9 sky130_fd_sc_hd__buf_2
-XB8 HIGH_IN 0 0 VLOGIC VLOGIC CTRL8 sky130_fd_sc_hd__buf_2
-XB7 C7_IN 0 0 VLOGIC VLOGIC CTRL7 sky130_fd_sc_hd__buf_2
-XB6 HIGH_IN 0 0 VLOGIC VLOGIC CTRL6 sky130_fd_sc_hd__buf_2
-XB5 C5_IN 0 0 VLOGIC VLOGIC CTRL5 sky130_fd_sc_hd__buf_2
-XB4 HIGH_IN 0 0 VLOGIC VLOGIC CTRL4 sky130_fd_sc_hd__buf_2
-XB3 HIGH_IN 0 0 VLOGIC VLOGIC CTRL3 sky130_fd_sc_hd__buf_2
-XB2 HIGH_IN 0 0 VLOGIC VLOGIC CTRL2 sky130_fd_sc_hd__buf_2
-XB1 HIGH_IN 0 0 VLOGIC VLOGIC CTRL1 sky130_fd_sc_hd__buf_2
-XB0 HIGH_IN 0 0 VLOGIC VLOGIC CTRL0 sky130_fd_sc_hd__buf_2
+XO10 C10_IN 0 0 VLOGIC VLOGIC D10 sky130_fd_sc_hd__buf_2
+XO9 C9_IN 0 0 VLOGIC VLOGIC D9 sky130_fd_sc_hd__buf_2
+XO7 C7_IN 0 0 VLOGIC VLOGIC D7 sky130_fd_sc_hd__buf_2
+XO5 C5_IN 0 0 VLOGIC VLOGIC D5 sky130_fd_sc_hd__buf_2
+XOHIGH HIGH_IN 0 0 VLOGIC VLOGIC DHIGH sky130_fd_sc_hd__buf_2
+XB10 D10 0 0 VDD VDD CTRL10 sky130_fd_sc_hd__buf_1
+XB9 D9 0 0 VDD VDD CTRL9 sky130_fd_sc_hd__buf_1
+XB8 DHIGH 0 0 VDD VDD CTRL8 sky130_fd_sc_hd__buf_1
+XB7 D7 0 0 VDD VDD CTRL7 sky130_fd_sc_hd__buf_1
+XB6 DHIGH 0 0 VDD VDD CTRL6 sky130_fd_sc_hd__buf_1
+XB5 D5 0 0 VDD VDD CTRL5 sky130_fd_sc_hd__buf_1
+XB4 DHIGH 0 0 VDD VDD CTRL4 sky130_fd_sc_hd__buf_1
+XB3 DHIGH 0 0 VDD VDD CTRL3 sky130_fd_sc_hd__buf_1
+XB2 DHIGH 0 0 VDD VDD CTRL2 sky130_fd_sc_hd__buf_1
+XB1 DHIGH 0 0 VDD VDD CTRL1 sky130_fd_sc_hd__buf_1
+XB0 DHIGH 0 0 VDD VDD CTRL0 sky130_fd_sc_hd__buf_1
 
 * array under test
 XDAC VREF 0 TOP CTRL10 CTRL9 CTRL8 CTRL7 CTRL6 CTRL5 CTRL4 CTRL3 CTRL2 CTRL1 CTRL0 sar_cdac
 
-* top-plate routing and comparator, CLK held high (reset)
-CROUTE TOP 0 0.25p
-XBCLK HIGH_IN 0 0 VLOGIC VLOGIC CLK sky130_fd_sc_hd__clkbuf_4
+* top-plate wiring of the core and the comparator
+CROUTE TOP 0 20f
 XCMP VDD 0 CLK TOP VCM OUTP OUTN sar_comparator
+XLATCH VDD 0 OUTN OUTP DECISION DECISION_B sar_latch
 
 * second array for the capacitance, top plate driven at vcm, every bottom plate at VSS
 VREFC VREFCS 0 {vref}
@@ -50,61 +62,23 @@ XBCAL HIGH_IN 0 0 VLOGIC VLOGIC CAL sky130_fd_sc_hd__buf_2
 VTOPC TOPC 0 DC {vcm} AC 1
 XCAL VREFC 0 TOPC CAL CAL CAL CAL CAL CAL CAL CAL CAL CAL CAL sar_cdac
 
-.save v(TOP) v(VREFS) i(VREFS) i(VTOPC)
-
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(TOP) v(CLK_IN) v(VREFS) i(VREFS) i(VTOPC)
 
-tran 0.1n 2400n 0 0.5n
+tran 0.1n 4750n 0 0.5n
+wrdata cdac_step.txt v(TOP) v(CLK_IN) v(VREFS)
 
-* Every measure is preset to a value that no run can give, so a measure that fails and
-* keeps it stops the run below instead of printing a figure.
-foreach name start1 final1 high1 low1 final2 high2 low2 final3 high3 low3 final4 high4 low4 reference charge1
-  let $name = 1e9
-end
-
-* settling error from 55 ns after each step to the end of its window
-meas tran final1 find v(TOP) at=399n
-meas tran high1 max v(TOP) from=155n to=399n
-meas tran low1 min v(TOP) from=155n to=399n
-meas tran start1 find v(TOP) at=99n
-meas tran final2 find v(TOP) at=1799n
-meas tran high2 max v(TOP) from=1555n to=1799n
-meas tran low2 min v(TOP) from=1555n to=1799n
-meas tran final3 find v(TOP) at=2099n
-meas tran high3 max v(TOP) from=1855n to=2099n
-meas tran low3 min v(TOP) from=1855n to=2099n
-meas tran final4 find v(TOP) at=2399n
-meas tran high4 max v(TOP) from=2155n to=2399n
-meas tran low4 min v(TOP) from=2155n to=2399n
-meas tran reference find v(VREFS) at=1n
-meas tran charge1 integ i(VREFS) from=99n to=399n
-
-let failed = 0
-foreach name start1 final1 high1 low1 final2 high2 low2 final3 high3 low3 final4 high4 low4 reference charge1
-  if abs($name) > 1e8
-    echo "cdac_step: measure $name failed"
-    let failed = failed + 1
-  end
-end
-if failed > 0
+let charge_start = 1e9
+meas tran charge_start integ i(VREFS) from=249n to=1374n
+if abs(charge_start) > 1e8
+  echo "cdac_step: measure of the MSB charge failed"
   quit 1
 end
-
-let worst = 0
-let k = 1
-while k <= 4
-  let above = abs(high{$&k} - final{$&k})
-  let below = abs(final{$&k} - low{$&k})
-  let error = (above + below + abs(above - below))/2
-  let worst = (worst + error + abs(worst - error))/2
-  let k = k + 1
-end
-let settle_lsb = worst/(2*reference/1024)
-let msb_step_mv = (final1 - start1)*1e3
-let msb_charge_pc = -charge1*1e12
-echo "settle_lsb = $&settle_lsb"
-echo "msb_step_mv = $&msb_step_mv"
+let msb_charge_pc = -charge_start*1e12
 echo "msb_charge_pc = $&msb_charge_pc"
 
 * array capacitance from the top-plate admittance at 100 kHz

@@ -8,6 +8,7 @@ from pathlib import Path
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 TOP = "top"
 GROUND = "vss"
+SUPPLIES = (GROUND, "vref")
 CONTROLS = tuple(range(10, -1, -1))
 CAP_CORNERS = ("nom", "high", "low")
 
@@ -20,7 +21,12 @@ _CONTROL_PORT = re.compile(r"ctrl(\d+)")
 
 @dataclass(frozen=True)
 class Capacitor:
-    """One cap_mim_m3_1 instance on the top plate. units is its m, the count of parallel copies."""
+    """The cap_mim_m3_1 devices between the top plate and one plate net.
+
+    units counts the unit copies (the sum of m over the devices) and name is the first device's.
+    mult is the one device's mult that the kit would give the group's mismatch, since separate
+    devices draw apart and the m copies of one device share a draw.
+    """
     name: str
     plate: str
     control: int | None
@@ -28,6 +34,7 @@ class Capacitor:
     mult: float
     w: float
     l: float
+    devices: int = 1
 
 
 @dataclass(frozen=True)
@@ -50,6 +57,24 @@ class Array:
     @property
     def other_capacitance(self):
         return sum(capacitor.capacitance for capacitor in self.other)
+
+    def top_coupling(self):
+        """Plain capacitance (F) from TOP to each net other than its own plates and the supplies."""
+        own = {capacitor.plate for capacitor in self.switched} | set(SUPPLIES)
+        coupling = {}
+        for capacitor in self.other:
+            net = capacitor.nodes[1] if capacitor.nodes[0] == TOP else capacitor.nodes[0]
+            if net not in own:
+                coupling[net] = coupling.get(net, 0.0) + capacitor.capacitance
+        return coupling
+
+    def largest_top_coupling(self):
+        """The net with the most plain capacitance to TOP outside its plates and supplies, or (None, 0)."""
+        coupling = self.top_coupling()
+        if not coupling:
+            return None, 0.0
+        net = max(sorted(coupling), key=coupling.get)
+        return net, coupling[net]
 
 
 def spice_number(text, where):
@@ -160,7 +185,12 @@ def _mim(name, nodes, params):
 
 
 def read_array(text, subckt="sar_cdac"):
-    """Weights of one array: each CTRL input's capacitor (CTRL10 first), the unswitched capacitors and plain C on TOP."""
+    """Weights of one array: each CTRL input's capacitors (CTRL10 first), the unswitched capacitors and plain C on TOP.
+
+    A weight is every cap_mim_m3_1 between TOP and the plate that its CTRL drives, so the
+    schematic's one device with m copies and an extraction's separate units read alike. Units
+    between TOP and VSS are unswitched, and units with both plates on VSS (edge dummies) are left out.
+    """
     ports, body = _subcircuit(_statements(text), subckt.lower())
     for port in (TOP, GROUND):
         if port not in ports:
@@ -211,28 +241,30 @@ def read_array(text, subckt="sar_cdac"):
         plate_of[index] = plate
 
     # Capacitors on TOP
-    switched, fixed = {}, []
+    groups, fixed = {}, []
     for name, nodes, params in mims:
+        units, values = _mim(name, nodes, params)
         if TOP not in nodes:
-            continue
+            if nodes == [GROUND, GROUND]:
+                continue
+            raise ValueError(f"{name}: a capacitor between {nodes[0]} and {nodes[1]}, not on {TOP.upper()}")
         plate = nodes[1] if nodes[0] == TOP else nodes[0]
         if plate == TOP:
             raise ValueError(f"{name}: both terminals on {TOP.upper()}")
-        units, values = _mim(name, nodes, params)
         if plate == GROUND:
             fixed.append(Capacitor(name, plate, None, units, **values))
             continue
-        index = control_of.get(plate)
-        if index is None:
+        if plate not in control_of:
             raise ValueError(f"{name}: plate {plate} has no driver gated by a CTRL input")
-        if index in switched:
-            raise ValueError(f"CTRL{index} has two capacitors, {switched[index].name} and {name}")
-        switched[index] = Capacitor(name, plate, index, units, **values)
+        groups.setdefault(plate, []).append((name, units, values))
+    switched = {}
     for index in CONTROLS:
         if index not in plate_of:
             raise ValueError(f"CTRL{index} drives no plate")
-        if index not in switched:
-            raise ValueError(f"plate {plate_of[index]} of CTRL{index} has no capacitor to {TOP.upper()}")
+        plate = plate_of[index]
+        if plate not in groups:
+            raise ValueError(f"plate {plate} of CTRL{index} has no capacitor to {TOP.upper()}")
+        switched[index] = _group(plate, index, groups[plate])
 
     # Plain capacitors on TOP
     other = []
@@ -240,10 +272,28 @@ def read_array(text, subckt="sar_cdac"):
         nodes, value, params = _instance(tokens)
         if len(nodes) != 2:
             raise ValueError(f"{tokens[0]}: a capacitor has two nodes")
+        if nodes[0] == nodes[1]:
+            raise ValueError(f"{tokens[0]}: both nodes on {TOP.upper()}")
         copies = spice_number(params.get("m", "1"), f"{tokens[0]} m")
         other.append(PlainCapacitor(tokens[0], tuple(nodes), spice_number(value, tokens[0]) * copies))
 
     return Array(tuple(switched[index] for index in CONTROLS), tuple(fixed), tuple(other))
+
+
+def _group(plate, index, devices):
+    """One weight from its devices on a plate. Every device must have the same w and l."""
+    name, _, first = devices[0]
+    for other, _, values in devices[1:]:
+        if (values["w"], values["l"]) != (first["w"], first["l"]):
+            raise ValueError(f"plate {plate} holds {name} of {first['w']} x {first['l']} um "
+                             f"and {other} of {values['w']} x {values['l']} um")
+    units = sum(count for _, count, _ in devices)
+    if len(devices) == 1:
+        mult = first["mult"]
+    else:
+        # the group's sigma is sqrt(sum((m_i*sigma_i)^2))/sum(m_i), with sigma_i ~ 1/sqrt(mult_i)
+        mult = units ** 2 / sum(count ** 2 / values["mult"] for _, count, values in devices)
+    return Capacitor(name, plate, index, units, mult, first["w"], first["l"], len(devices))
 
 
 # Controller

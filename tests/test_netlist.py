@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CELL = (ROOT / "cells" / "sar_cdac.spice").read_text()
 RTL = (ROOT / "rtl" / "sar_ctrl.sv").read_text()
 FLAT = (ROOT / "tests" / "cases" / "sar_cdac_flat.spice").read_text()
+EXTRACTED = (ROOT / "tests" / "cases" / "sar_cdac_extracted.spice").read_text()
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 WEIGHTS = (423, 256, 148, 84, 48, 28, 16, 9, 5, 3, 2)
@@ -70,6 +71,85 @@ def test_layout_of_the_text_does_not_matter():
     assert read_array("\n".join(reordered)) == read_array(CELL)
 
 
+def test_flat_deck_couples_top_to_one_control():
+    array = read_array(FLAT)
+    assert array.top_coupling() == {"ctrl10": pytest.approx(0.4e-15, rel=1e-9)}
+    assert read_array(CELL).largest_top_coupling() == (None, 0.0)
+
+
+def test_a_second_device_on_a_plate_adds_to_its_weight():
+    array = read_array(_replaced("CW5 PLATE5 VSS 5f", "XC5B PLATE5 TOP sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5"))
+    weight = array.switched[5]
+    assert (weight.name, weight.units, weight.devices) == ("xc5", 29, 2)
+    # 28 copies sharing one draw and one unit of its own: sigma^2 = (28^2/28 + 1)/29^2 of a unit's
+    assert weight.mult == pytest.approx(29 ** 2 / 29)
+
+
+# A flat extraction
+
+EXTRACTED_UNITS = (6, 4, 3, 2, 2, 1, 1, 1, 1, 1, 1)
+
+
+def test_extraction_counts_units_per_plate():
+    array = read_array(EXTRACTED)
+    assert array.units == EXTRACTED_UNITS
+    assert [capacitor.devices for capacitor in array.switched] == list(EXTRACTED_UNITS)
+    assert [capacitor.mult for capacitor in array.switched] == pytest.approx(EXTRACTED_UNITS)
+    assert [capacitor.plate for capacitor in array.switched] == [f"plate{index}" for index in range(10, -1, -1)]
+    assert {(capacitor.w, capacitor.l) for capacitor in array.switched + array.fixed} == {(2.5, 2.5)}
+    # one unit and one dummy on VSS; the four edge dummies with both plates on VSS are left out
+    assert [capacitor.units for capacitor in array.fixed] == [1, 1]
+
+
+def test_extraction_coupling_from_top_per_net():
+    array = read_array(EXTRACTED)
+    coupling = array.top_coupling()
+    assert set(coupling) == {"ctrl3", "ctrl9", "a_1020_n88#"}
+    assert coupling["ctrl3"] == pytest.approx(0.13e-15, rel=1e-9)
+    assert coupling["ctrl9"] == pytest.approx(0.11e-15, rel=1e-9)
+    net, value = array.largest_top_coupling()
+    assert net == "ctrl3" and value == pytest.approx(0.13e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("ctrl9", ["1.5e-16", "1.1e-16"])
+def test_largest_coupling_does_not_depend_on_order(ctrl9):
+    text = EXTRACTED.replace("Cw5 CTRL9 TOP 1.1e-16", f"Cw5 CTRL9 TOP {ctrl9}")
+    lines = text.splitlines()
+    body = lines[3:-1]
+    for ordered in (body, body[::-1]):
+        net, value = read_array("\n".join(lines[:3] + ordered + lines[-1:])).largest_top_coupling()
+        if ctrl9 == "1.5e-16":
+            assert net == "ctrl9" and value == pytest.approx(0.15e-15, rel=1e-9)
+        else:
+            assert net == "ctrl3" and value == pytest.approx(0.13e-15, rel=1e-9)
+
+
+def _extracted_without(pattern):
+    return _dropped(pattern, EXTRACTED)
+
+
+@pytest.mark.parametrize("text, message", [
+    (_extracted_without(r"X\d+ \S+ CTRL5 "), "plate5 has no driver"),
+    (EXTRACTED.replace("CTRL4 PLATE4", "CTRL4 PLATE5").replace("PLATE4 CTRL4", "PLATE5 CTRL4"),
+     "plate5 is driven from CTRL5 and CTRL4"),
+    (EXTRACTED.replace("VSS CTRL2 PLATE2", "VSS CTRL2 PLATE1").replace("PLATE2 CTRL2 VREF", "PLATE1 CTRL2 VREF"),
+     "plate1 is driven from CTRL2 and CTRL1"),
+    (EXTRACTED.replace("PLATE2 CTRL2 VREF", "PLATE2X CTRL2 VREF"), "plate2x is driven from CTRL2|CTRL2 drives two"),
+    (EXTRACTED.replace("Cw4 TOP CTRL3 9.0e-17", "Cw4 TOP CTRL3 9.0e-1.7"), "cw4: '9.0e-1.7' is not a number"),
+    (EXTRACTED.replace("Cw4 TOP CTRL3 9.0e-17", "Cw4 TOP CTRL3"), "cw4: no nodes or no model|two nodes"),
+    (EXTRACTED.replace("Cw4 TOP CTRL3 9.0e-17", "Cw4 TOP TOP 9.0e-17"), "both nodes on TOP"),
+    (EXTRACTED.replace("TOP PLATE8 sky130_fd_pr__cap_mim_m3_1 l=2.5 w=2.5", "TOP PLATE8 sky130_fd_pr__cap_mim_m3_1 l=2.5 w=3",
+                       1), "plate8 holds"),
+    (EXTRACTED.replace("VSS VSS sky130_fd_pr__cap_mim_m3_1 l=2.5 w=2.5", "PLATE6 VSS sky130_fd_pr__cap_mim_m3_1 l=2.5 w=2.5", 1),
+     "between plate6 and vss, not on TOP"),
+    (EXTRACTED.replace("VSS VSS sky130_fd_pr__cap_mim_m3_1 l=2.5 w=2.5", "VSS VSS sky130_fd_pr__cap_mim_m3_1 l=2,5 w=2.5", 1),
+     "'2,5' is not a number"),
+])
+def test_broken_extraction_fails(text, message):
+    with pytest.raises(ValueError, match=message):
+        read_array(text)
+
+
 def test_mistyped_weight_is_read_as_entered():
     array = read_array(_replaced("mult=148 m=148", "mult=147 m=147"))
     assert array.units[2] == 147 and array.switched[2].mult == 147
@@ -93,8 +173,6 @@ def test_defaults_of_m_and_mult():
     (_replaced("XMN4 PLATE4 CTRL4", "XMN4 PLATE4 CTRL5"), "plate4 is driven from CTRL5 and CTRL4"),
     (_replaced("XMP4 PLATE4 CTRL4", "XMP4 PLATE4 CTRL5").replace("XMN4 PLATE4 CTRL4", "XMN4 PLATE4 CTRL5"),
      "CTRL5 drives two plates"),
-    (_replaced("CW5 PLATE5 VSS 5f", "XC5B TOP PLATE5 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5"),
-     "CTRL5 has two capacitors"),
     (_replaced("XC5 TOP PLATE5", "XC5 TOP TOP"), "both terminals"),
     (_replaced("mult=84 m=84", "mult=84 m=8x4"), "'8x4' is not a number"),
     (_replaced("mult=84 m=84", "mult=8.4.1 m=84"), "not a number"),

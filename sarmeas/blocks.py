@@ -30,6 +30,14 @@ DROOP_FROM, DROOP_TO = 8, 11
 # The plates are read 0.5 ns before the clock source falls, when the comparator is still in reset.
 READ_OFFSET_S = 62e-9
 
+# model_weights.sp: two warm-up slots, then one slot per weight, P10, N10, P9, N9, ... P0, N0
+WEIGHTS_FIRST_S = 1.8e-6
+WEIGHT_SLOT_S = 300e-9
+WARM_SLOTS = 2
+SWITCHED = 11
+# plates are read this long before each CTRL edge
+WEIGHT_READ_S = 1e-9
+
 
 def comparison_time(frame, comparison):
     """Instant of comparison 1 to 12 of a frame of model_blocks.sp, just before the falling edge."""
@@ -215,6 +223,43 @@ def core_parameters(waveform, vcm, vref):
         result[f"coupling_{side}"] = float(np.mean(coupling[side]))
         result[f"droop_rate_{side}"] = float(np.mean(droop[side]))
     return result
+
+
+def weight_edge(side, index):
+    """Instant at which CTRL10 - index of side p or n falls for its measured slot in model_weights.sp."""
+    slot = WARM_SLOTS + 2 * index + (side == "n")
+    return WEIGHTS_FIRST_S + 2 * slot * WEIGHT_SLOT_S
+
+
+def weight_steps(waveform, vcm, vref):
+    """Each switched weight's step on its top plate (V), CTRL10 first, and VREF at the arrays.
+
+    Columns: time, top plate P, top plate N, VREF at the arrays. A step is the plate with its
+    weight raised less the mean of the plate one slot before and one slot after, so a steady
+    drift of the held plate cancels.
+    """
+    held = WEIGHTS_FIRST_S - WEIGHT_READ_S
+    reference = logs.values_at(waveform, 3, [weight_edge(side, index) - WEIGHT_READ_S
+                                             for side in "pn" for index in range(SWITCHED)]).mean()
+    if abs(reference - vref) > 0.02:
+        raise logs.RunError(f"VREF at the arrays sits at {reference:.4f} V in the weights run, not near {vref} V")
+
+    steps = {}
+    for side, column in (("p", 1), ("n", 2)):
+        start = logs.values_at(waveform, column, [held])[0]
+        if abs(start - vcm) > 0.02:
+            raise logs.RunError(f"the {side.upper()} top plate holds {start:.4f} V after sampling, not near {vcm} V")
+        values = []
+        for index in range(SWITCHED):
+            times = weight_edge(side, index) + np.arange(3) * WEIGHT_SLOT_S - WEIGHT_READ_S
+            before, raised, after = logs.values_at(waveform, column, times)
+            step = raised - (before + after) / 2
+            if not step > 0.5 * vref / 1024:
+                raise logs.RunError(f"CTRL{10 - index} on side {side.upper()} raised its top plate by "
+                                    f"{step * 1e3:.3f} mV in the weights run")
+            values.append(step)
+        steps[side] = np.array(values)
+    return {"step_p": steps["p"], "step_n": steps["n"], "reference": float(reference)}
 
 
 def fit_held_error(inputs, held, degree=3):

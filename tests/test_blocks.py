@@ -86,3 +86,52 @@ def test_write_deck_reads_in_project_includes(tmp_path):
     empty.write_text("\n.end\n")
     with pytest.raises(logs.RunError, match="no title line"):
         blocks.write_deck(empty, tmp_path / "bad", "h", "n")
+
+
+# model_weights.sp
+
+STEPS = 1.2 * 0.98 / 1024 * np.array([423, 256, 148, 84, 48, 28, 16, 9, 5, 3, 2], dtype=float)
+
+
+def weights_waveform(steps_p=STEPS, steps_n=STEPS, drift=(2.0, -3.0), reference=VREF, held=VCM - 0.0015):
+    """Top plates of model_weights.sp built from known steps, on plates that drift (V/s)."""
+    slot = blocks.WEIGHT_SLOT_S
+    end = blocks.weight_edge("n", blocks.SWITCHED - 1) + 2 * slot
+    edges = [blocks.weight_edge(side, index) + shift for side in "pn" for index in range(blocks.SWITCHED)
+             for shift in (0.0, slot)]
+    times = np.unique(np.concatenate([np.arange(slot / 8, end + slot, slot / 4), np.array(edges) - 1e-10,
+                                      np.array(edges) + 1e-10, [0.0]]))
+    plates = []
+    for side, steps, rate in (("p", steps_p, drift[0]), ("n", steps_n, drift[1])):
+        plate = held + rate * times
+        for index, step in enumerate(steps):
+            edge = blocks.weight_edge(side, index)
+            plate = plate + np.where((times > edge) & (times < edge + slot), step, 0.0)
+        plates.append(plate)
+    return np.column_stack([times, plates[0], plates[1], np.full(len(times), reference)])
+
+
+def test_weight_steps_give_back_known_steps_through_drift():
+    steps_n = STEPS.copy()
+    steps_n[7] *= 0.98
+    result = blocks.weight_steps(weights_waveform(steps_n=steps_n), VCM, VREF)
+    assert result["step_p"] == pytest.approx(STEPS, rel=1e-9)
+    assert result["step_n"] == pytest.approx(steps_n, rel=1e-9)
+    assert result["reference"] == pytest.approx(VREF)
+
+
+def test_weight_steps_fail_on_a_weight_that_did_not_rise():
+    steps = STEPS.copy()
+    steps[10] = 0.0
+    with pytest.raises(logs.RunError, match="CTRL0 on side N raised its top plate by 0.000 mV"):
+        blocks.weight_steps(weights_waveform(steps_n=steps), VCM, VREF)
+
+
+def test_weight_steps_fail_on_a_short_run_or_wrong_levels():
+    waveform = weights_waveform()
+    with pytest.raises(logs.RunError, match="waveform covers"):
+        blocks.weight_steps(waveform[: len(waveform) // 2], VCM, VREF)
+    with pytest.raises(logs.RunError, match="VREF at the arrays"):
+        blocks.weight_steps(weights_waveform(reference=1.1), VCM, VREF)
+    with pytest.raises(logs.RunError, match="P top plate holds 0.3000 V"):
+        blocks.weight_steps(weights_waveform(held=0.3), VCM, VREF)

@@ -25,7 +25,7 @@ def main():
     texts, restarted = blocks.run_decks(decks.values())
     texts = dict(zip(decks, texts))
     measured = model_parameters.read_runs(folder, texts, settings)
-    parameters, report = model_parameters.build(settings, measured)
+    parameters, report, _ = model_parameters.build(settings, measured)
 
     # transistors
     codes = logs.codes(texts["converter"])

@@ -50,7 +50,7 @@ def main():
     texts, restarted = blocks.run_decks(decks.values())
     texts = dict(zip(decks, texts))
     measured = model_parameters.read_runs(folder, texts, settings)
-    parameters, report = model_parameters.build(settings, measured)
+    parameters, report, tables = model_parameters.build(settings, measured)
     simulated = time.time()
 
     # kept beside the run for the datasheet's plots
@@ -61,7 +61,11 @@ def main():
 
     # parameters first, so that a reader sees what the figures rest on
     for name, value in report.items():
-        print(f"{name} = {value:.6g}")
+        if name != "top_coupling_ff":
+            print(f"{name} = {value:.6g}")
+    for name, value, units in tables["weights"]:
+        print(f"{name} = {value:.3f}  units {units}")
+    print(f"top_coupling_ff = {report['top_coupling_ff']:.4f}  net {tables['top_coupling_net'] or 'none'}")
     for cm, noise, offset in zip(measured["comparator_cm_v"], measured["comparator_noise_v"],
                                  measured["comparator_offset_v"]):
         label = f"{cm:.2f}".replace(".", "v")

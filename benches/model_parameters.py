@@ -28,9 +28,9 @@ def environment():
 
 
 def block_decks(folder, header, netlist, extra=()):
-    """Decks of the comparator noise, comparator offset and core block runs, plus any extra benches."""
+    """Decks of the comparator noise, comparator offset, core and weights block runs, plus any extra benches."""
     decks = {}
-    for name in ("comparator_noise", "comparator_offset", "model_blocks", *extra):
+    for name in ("comparator_noise", "comparator_offset", "model_blocks", "model_weights", *extra):
         decks[name] = blocks.write_deck(blocks.BENCHES / f"{name}.sp", Path(folder) / name, header, netlist)
     return decks
 
@@ -48,12 +48,16 @@ def read_runs(folder, texts, settings):
                                   ["time", "v(xcore.topp)", "v(xcore.topn)", "v(vinp_src)", "v(vinn_src)", "v(vref)"],
                                   least_rows=1000)
     core = blocks.core_parameters(waveform, vcm, vref)
+    waveform = logs.read_waveform(folder / "model_weights" / "model_weights.txt",
+                                  ["time", "v(xcore.topp)", "v(xcore.topn)", "v(vref)"], least_rows=100)
+    weights = blocks.weight_steps(waveform, vcm, vref)
     return {
         "comparator_cm_v": np.array([LOW_CM_V, HIGH_CM_V]),
         "comparator_noise_v": np.array([noise_low, noise_high]) * 1e-3,
         # the benches give the input at which the decision flips, so the offset is its negative
         "comparator_offset_v": -np.array([offset_low, offset_high]) * 1e-3,
         "core": core,
+        "weights": weights,
     }
 
 
@@ -65,10 +69,11 @@ def capacitor_corner(header):
 
 
 def build(settings, measured):
-    """The model's parameters, with the figures printed beside them.
+    """The model's parameters, the figures printed beside them, and the weights table and coupled net.
 
-    The analog weights come from the netlist that the block runs simulated and the digital ones
-    from the controller's RTL, so a weight mistyped in either shows in the conversion.
+    The analog weights are measured on the top plates of the netlist that the block runs
+    simulated, and the digital ones come from the controller's RTL, so a weight mistyped in
+    either shows in the conversion. The unit counts read from the netlist are the cross-check.
     """
     netlist_text = Path(settings["netlist"]).read_text()
     array = netlist.read_array(netlist_text)
@@ -83,12 +88,18 @@ def build(settings, measured):
     disagreements = sum(a != d for a, d in zip(analog, digital))
 
     core = measured["core"]
-    sides, report = {}, {}
+    sides, report, table = {}, {}, []
     for side in ("p", "n"):
         held_error, residual = blocks.fit_held_error(core[f"input_{side}"], core[f"held_{side}"])
         step = core[f"step_per_unit_{side}"]
+        steps = measured["weights"][f"step_{side}"]
+        weights = model.measured_weights(steps, array.units)
+        table += [(f"weight_{side}_{label}", value, units)
+                  for label, value, units in zip(digital, weights, array.units)]
+        reference = measured["weights"]["reference"]
+        report[f"alpha_weights_{side}"] = steps.sum() / (reference * sum(array.units)) * array_units
         sides[side] = model.side_from_array(
-            array, mismatch,
+            array, mismatch, weights,
             step_per_unit=step,
             total_capacitance=unit_capacitance / step,
             held_error=tuple(held_error[::-1]),
@@ -112,11 +123,17 @@ def build(settings, measured):
     report["top_plate_parasitic_ff"] = (unit_capacitance / sides["p"].step_per_unit - array_capacitance) * 1e15
     report["unit_capacitance_ff"] = unit_capacitance * 1e15
     report["weight_disagreements"] = disagreements
+    report["alpha_mismatch_pct"] = abs(report["alpha_weights_p"] / report["alpha_weights_n"] - 1) * 100
+    net, coupling = array.largest_top_coupling()
+    report["top_coupling_ff"] = coupling * 1e15
 
     comparator = model.Comparator(common_mode=tuple(measured["comparator_cm_v"]),
                                   offset=tuple(measured["comparator_offset_v"]),
                                   noise=tuple(measured["comparator_noise_v"]))
+    zero = np.zeros(model.COMPARISONS)
     parameters = model.Parameters(p=sides["p"], n=sides["n"], comparator=comparator, digital_weights=digital,
                                   temperature=float(settings["temp"]) + 273.15, vref=float(settings["vref"]),
                                   vcm=float(settings["vcm"]))
-    return parameters, report
+    alone = model.weights_alone(parameters)
+    report["weights_dnl_lsb"] = model.linearity(model.code_edges(alone, zero, zero)).worst_dnl
+    return parameters, report, {"weights": table, "top_coupling_net": net}

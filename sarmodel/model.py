@@ -1,6 +1,6 @@
 """Numpy model of a cicada-sar conversion, written as its charge equations."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from numpy.polynomial import polynomial
@@ -113,15 +113,42 @@ class Parameters:
         return (np.arange(COMPARISONS) + 0.5) * self.clock_period
 
 
-def side_from_array(array, mismatch, **fields):
-    """A Side from read_array's weights, the unit weight taken from the first unswitched capacitor."""
+def side_from_array(array, mismatch, weights=None, **fields):
+    """A Side from read_array's capacitors, the unit weight taken from the first unswitched capacitor.
+
+    weights, when given, are the switched weights in units as measured on the top plate, largest
+    first, and take the place of the unit counts. The mismatch still follows each weight's devices.
+    """
     if not array.fixed:
         raise ValueError("the array has no unswitched unit capacitor")
     capacitors = array.switched + array.fixed[:1]
-    return Side(units=tuple(float(capacitor.units) for capacitor in capacitors),
+    units = [float(capacitor.units) for capacitor in capacitors]
+    if weights is not None:
+        units[:-1] = _vector(weights, len(array.switched), "weights")
+    return Side(units=tuple(float(unit) for unit in units),
                 mismatch_sigma=tuple(mismatch.relative_sigma(capacitor.w, capacitor.l, capacitor.mult)
                                      for capacitor in capacitors),
                 **fields)
+
+
+def measured_weights(steps, units):
+    """Weights in units from their steps on the top plate, scaled so that they add up to the unit counts.
+
+    The unit is then the array's total over its unit count, whatever share of each step the
+    top plate's parasitic takes.
+    """
+    steps = _vector(steps, len(units), "steps")
+    if np.any(steps <= 0):
+        raise ValueError("every measured step must be positive")
+    return steps / steps.sum() * float(sum(units))
+
+
+def weights_alone(params):
+    """The same weights with nothing else: no offset, noise, held error, droop or coupling, one step size."""
+    step = (params.p.step_per_unit + params.n.step_per_unit) / 2
+    quiet = {"step_per_unit": step, "held_error": (0.0,), "droop_rate": 0.0, "coupling": 0.0}
+    comparator = Comparator(common_mode=(0.0, 1.0), offset=(0.0, 0.0), noise=(0.0, 0.0))
+    return replace(params, p=replace(params.p, **quiet), n=replace(params.n, **quiet), comparator=comparator)
 
 
 def draw_mismatch(params, rng):

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from sarmodel.model import (BOLTZMANN, Comparator, Parameters, Side, code_edges, convert, decide, draw_mismatch,
-                            linearity, run_seeds, side_from_array, tone, trace)
+                            linearity, measured_weights, run_seeds, side_from_array, tone, trace,
+                            weights_alone)
 from sarmodel.netlist import MimMismatch, read_array
 
 WEIGHTS = (423, 256, 148, 84, 48, 28, 16, 9, 5, 3, 2, 1)
@@ -171,6 +172,86 @@ def test_side_from_array():
                            total_capacitance=14.7e-12)
     assert side.units[0] == 423 and side.mismatch_sigma[0] == pytest.approx(UNIT_SIGMA)
     assert side.units[10] == 3 and side.mismatch_sigma[10] == pytest.approx(UNIT_SIGMA / math.sqrt(2))
+
+
+def test_side_from_array_takes_measured_weights():
+    measured = np.array(WEIGHTS[:11], dtype=float)
+    measured[7] = 8.84
+    side = side_from_array(read_array(CELL), MimMismatch(4.7e-3, 0.15e-6), measured, step_per_unit=ALPHA / 1024,
+                           total_capacitance=14.7e-12)
+    assert side.units[:11] == pytest.approx(measured) and side.units[11] == 1.0
+    # the mismatch still follows the devices
+    assert side.mismatch_sigma[7] == pytest.approx(UNIT_SIGMA / 3)
+    with pytest.raises(ValueError, match="weights needs 11 values"):
+        side_from_array(read_array(CELL), MimMismatch(4.7e-3, 0.15e-6), measured[:10], step_per_unit=ALPHA / 1024,
+                        total_capacitance=14.7e-12)
+
+
+def test_measured_weights_keep_the_unit_count_sum():
+    units = WEIGHTS[:11]
+    steps = 1.2 * ALPHA / 1024 * np.array(units, dtype=float)
+    assert measured_weights(steps, units) == pytest.approx(units, rel=1e-12)
+    # a step 0.16 unit short gives that weight back to the others in proportion
+    steps[7] -= 1.2 * ALPHA / 1024 * 0.16
+    weights = measured_weights(steps, units)
+    assert weights.sum() == pytest.approx(sum(units), rel=1e-12)
+    assert weights[7] == pytest.approx(8.84 * 1022 / 1021.84, rel=1e-12)
+
+
+@pytest.mark.parametrize("steps, message", [
+    (np.ones(10), "steps needs 11 values"),
+    (np.r_[np.ones(10), np.nan], "not a finite number"),
+    (np.r_[np.ones(10), 0.0], "positive"),
+    (np.r_[np.ones(10), -1e-3], "positive"),
+])
+def test_missing_or_garbled_steps_fail(steps, message):
+    with pytest.raises(ValueError, match=message):
+        measured_weights(steps, WEIGHTS[:11])
+
+
+# DNL of the weights alone
+
+def _weights_dnl(errors):
+    units = np.array(WEIGHTS, dtype=float)
+    for index, error in errors.items():
+        units[index] += error
+    side = _side(units=units, held_error=(0.001,), droop_rate=10.0, coupling=0.001)
+    params = _params(p=side, n=side, offset=((0.6, 1.2), (2e-3, 3e-3)), noise=1e-3)
+    return linearity(code_edges(weights_alone(params), NONE, NONE))
+
+
+def test_exact_weights_have_no_dnl():
+    result = _weights_dnl({})
+    assert result.worst_dnl < 1e-6 and result.missing_codes == 0
+
+
+@pytest.mark.parametrize("errors", [{9: 0.25, 10: -0.25}, {9: -0.25, 10: 0.25}])
+def test_neighbouring_weight_errors_add_at_a_code_edge(errors):
+    # weight 3 at +0.25 and weight 2 at -0.25 move neighbouring edges apart by one unit, half a code
+    result = _weights_dnl(errors)
+    assert result.worst_dnl == pytest.approx(0.5, abs=1e-6)
+    assert np.nanmax(result.dnl) == pytest.approx(0.5, abs=1e-6)
+    assert np.nanmin(result.dnl) == pytest.approx(-0.5, abs=1e-6)
+    assert result.missing_codes == 0
+
+
+@pytest.mark.parametrize("errors", [{9: 0.5, 10: -0.5}, {9: -0.5, 10: 0.5}])
+def test_half_unit_errors_on_neighbours_lose_codes(errors):
+    result = _weights_dnl(errors)
+    assert result.worst_dnl == pytest.approx(1.0, abs=1e-6)
+    assert result.missing_codes > 0
+
+
+def test_weights_alone_keeps_only_the_weights():
+    side_p = _side(alpha=0.98, held_error=(0.001,), droop_rate=10.0, coupling=0.001)
+    side_n = _side(alpha=0.97, held_error=(0.002,), droop_rate=-5.0)
+    alone = weights_alone(_params(p=side_p, n=side_n, offset=((0.6, 1.2), (2e-3, 3e-3)), noise=1e-3))
+    for side in (alone.p, alone.n):
+        assert side.step_per_unit == pytest.approx(0.975 / 1024)
+        assert (side.held_error, side.droop_rate, side.coupling) == ((0.0,), 0.0, 0.0)
+        assert side.units == side_p.units
+    assert np.all(alone.comparator.offset_at(np.linspace(0, 1.2, 5)) == 0)
+    assert np.all(alone.comparator.noise_at(np.linspace(0, 1.2, 5)) == 0)
 
 
 # Noise

@@ -34,19 +34,29 @@ def settings(tmp_path, cdac_text=None):
             "vref": "1.2", "vcm": "0.6"}
 
 
-def measured(step_per_unit=0.98 / 1024):
+UNITS = np.array([423, 256, 148, 84, 48, 28, 16, 9, 5, 3, 2])
+
+
+def measured(step_per_unit=0.98 / 1024, weights_p=UNITS, weights_n=UNITS, alpha_n=0.98):
     inputs = np.array([0.03, 0.315, 0.6, 0.885, 1.17])
     core = {}
     for side in ("p", "n"):
         core.update({f"input_{side}": inputs, f"held_{side}": inputs + 0.001, f"step_per_unit_{side}": step_per_unit,
                      f"step_spread_{side}": 0.001, f"coupling_{side}": 0.0007, f"droop_rate_{side}": 1.0})
+    weights = {"step_p": 1.19 * 0.98 / 1024 * np.asarray(weights_p, float),
+               "step_n": 1.19 * alpha_n / 1024 * np.asarray(weights_n, float), "reference": 1.19}
     return {"comparator_cm_v": np.array([0.6, 1.18]), "comparator_noise_v": np.array([1.2e-4, 1.3e-4]),
-            "comparator_offset_v": np.array([0.0, 1e-5]), "core": core}
+            "comparator_offset_v": np.array([0.0, 1e-5]), "core": core, "weights": weights}
 
 
 def test_parameters_follow_the_netlist_and_the_measured_attenuation(tmp_path):
-    parameters, report = model_parameters.build(settings(tmp_path), measured())
-    assert parameters.p.units == (423, 256, 148, 84, 48, 28, 16, 9, 5, 3, 2, 1)
+    parameters, report, tables = model_parameters.build(settings(tmp_path), measured())
+    assert parameters.p.units == pytest.approx((423, 256, 148, 84, 48, 28, 16, 9, 5, 3, 2, 1), rel=1e-12)
+    assert report["alpha_weights_p"] == pytest.approx(0.98) and report["alpha_mismatch_pct"] == pytest.approx(0.0)
+    assert report["weights_dnl_lsb"] < 1e-6
+    assert report["top_coupling_ff"] == 0.0 and tables["top_coupling_net"] is None
+    assert tables["weights"][0] == ("weight_p_423", pytest.approx(423.0), 423)
+    assert tables["weights"][-1] == ("weight_n_2", pytest.approx(2.0), 2)
     assert parameters.digital_weights == (423, 256, 148, 84, 48, 28, 16, 9, 5, 3, 2, 1)
     assert report["weight_disagreements"] == 0
     assert report["alpha_p"] == pytest.approx(0.98)
@@ -59,9 +69,31 @@ def test_parameters_follow_the_netlist_and_the_measured_attenuation(tmp_path):
 
 def test_a_weight_short_in_the_netlist_counts_as_a_disagreement(tmp_path):
     text = (ROOT / "cells/sar_cdac.spice").read_text().replace("mult=148 m=148", "mult=148 m=147")
-    parameters, report = model_parameters.build(settings(tmp_path, text), measured())
-    assert parameters.p.units[2] == 147 and parameters.digital_weights[2] == 148
+    steps = UNITS.copy()
+    steps[2] = 147
+    parameters, report, tables = model_parameters.build(settings(tmp_path, text), measured(weights_p=steps,
+                                                                                           weights_n=steps))
+    assert parameters.p.units[2] == pytest.approx(147) and parameters.digital_weights[2] == 148
     assert report["weight_disagreements"] == 1
+    assert report["weights_dnl_lsb"] == pytest.approx(1.0, abs=0.01)
+    assert tables["weights"][2] == ("weight_p_148", pytest.approx(147.0), 147)
+
+
+def test_measured_weights_take_the_place_of_unit_counts(tmp_path):
+    # 1.5 fF from TOP to CTRL3's wire at 1.8/1.2 takes 0.16 unit of 14 fF from the 9-unit weight
+    steps = UNITS.astype(float)
+    steps[7] -= 0.16
+    text = (ROOT / "cells/sar_cdac.spice").read_text().replace("CW3 PLATE3 VSS 5f", "CW3 PLATE3 VSS 5f\nCC3 CTRL3 TOP 1.5f")
+    parameters, report, tables = model_parameters.build(settings(tmp_path, text), measured(weights_p=steps,
+                                                                                           alpha_n=0.979))
+    expected = steps / steps.sum() * UNITS.sum()
+    assert parameters.p.units[:11] == pytest.approx(expected, rel=1e-12)
+    assert parameters.n.units[:11] == pytest.approx(UNITS, rel=1e-12)
+    assert parameters.p.units[11] == 1.0 and parameters.digital_weights[7] == 9
+    assert report["weight_disagreements"] == 0
+    assert report["alpha_mismatch_pct"] == pytest.approx((0.98 * steps.sum() / UNITS.sum() / 0.979 - 1) * 100)
+    assert report["top_coupling_ff"] == pytest.approx(1.5) and tables["top_coupling_net"] == "ctrl3"
+    assert 0.05 < report["weights_dnl_lsb"] < 0.3
 
 
 def test_missing_block_results_fail_with_a_message(tmp_path):

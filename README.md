@@ -66,7 +66,11 @@ The power splits into 8.9 µW from VDD and 5.5 µW from VREF. The gain error is 
 the DAC steps are scaled by the top-plate attenuation α = C_array/(C_array + C_par) while the
 input is not. The model measures α electrically on the top plate (0.976 to 0.983) and prints the
 sum of the netlist's capacitors beside it as a cross-check (about 41 fF of device capacitance per
-top plate is not in that sum). The comparator's project rows (decision time, nominal offsets,
+top plate is not in that sum). It also measures every weight of both arrays on its top plate,
+one weight at a time from one held input with the comparator in reset, and converts with those
+weights in place of the unit counts read from the netlist, which stay as the cross-check. A
+coupling from TOP to a switching wire shrinks the weight that switches with it, and only the
+measurement sees that. The comparator's project rows (decision time, nominal offsets,
 int_p/int_n balance) and the array's settling row are in the datasheet.
 
 The drawn cells have their own configurations (kind analog), each with DRC in the kit's KLayout
@@ -86,7 +90,7 @@ comparator_narrow_pair enters the input pair 3.2 µm wide instead of 32 µm and 
 comparator_decision with the layout rebuilt; comparator_no_dummies leaves the pair's dummy
 fingers out of the layout script and is caught by the test of the drawn pair;
 cdac_weight_short enters the array's 148 weight with m=147 and is caught by model_dnl (the
-model, which reads the netlist's weights, finds about 4 missing codes a seed); and
+model, which measures the netlist's weights, finds about 4 missing codes a seed); and
 ctrl_weight_swapped types the controller's 84 weight as 48 and is caught by the controller's
 bench.
 

@@ -82,3 +82,6 @@ In one whole CI run the agreement bench's converter at ff_hot stopped after one 
 
 ## Agreement bench found no codes in a clone with capitals in its path
 In a clone under a folder with capitals in its name, every corner of the agreement bench failed with "0 codes in the converter's log". ngspice lower-cases the deck it reads, sim_args of the d_cosim model too, so the controller's image was looked for at a path that does not exist, and the converter ran with no controller (the bench failed loud on the missing codes). The decks that the model's block runs write now reach the image through a lower-case link in their run folder, as signoff does for its own decks.
+
+## First measured weight read the comparator's tail
+The first weights run stepped the P side's 423 weight first after sampling. Read 50 to 200 ns after each edge, that weight came out 0.35 to 0.4 unit short on P while N read within 0.01 unit, so the sides' alpha differed by 0.06% on two identical schematic arrays. With the comparator held in reset its tail floats one threshold below the higher top plate, and after the first large step from the sampled state it relaxes for about a microsecond, pulling that plate by 144 µV at 50 ns. Later steps start from a tail that has already followed a large step and settle within a few µV. The run now steps both 423 weights once before the measured slots, and with 300 ns slots the two sides agree within 0.0034% at tt, the same at reltol 1e-5 and with 600 ns or 1 µs slots.

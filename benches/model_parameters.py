@@ -84,6 +84,9 @@ def build(settings, measured):
     unit = array.fixed[0]
     unit_capacitance = blocks.kit_parameter(corner_file, "sw_cap_mim_ca") * mismatch.area(unit.w, unit.l)
     array_units = sum(array.units) + sum(capacitor.units for capacitor in array.fixed)
+    # An extraction adds plain capacitance from TOP to the plates, which belongs to the array.
+    array_capacitance = array_units * unit_capacitance + array.plate_capacitance
+    mean_unit = array_capacitance / array_units
     analog = array.units + (unit.units,)
     disagreements = sum(a != d for a, d in zip(analog, digital))
 
@@ -101,7 +104,7 @@ def build(settings, measured):
         sides[side] = model.side_from_array(
             array, mismatch, weights,
             step_per_unit=step,
-            total_capacitance=unit_capacitance / step,
+            total_capacitance=mean_unit / step,
             held_error=tuple(held_error[::-1]),
             droop_rate=core[f"droop_rate_{side}"],
             coupling=core[f"coupling_{side}"])
@@ -116,12 +119,12 @@ def build(settings, measured):
     elements = (netlist.capacitors_on((ROOT / "cells" / "sar_core.spice").read_text(), "sar_core", "TOPP")
                 + netlist.capacitors_on(netlist_text, "sar_bootstrap", "VTOP")
                 + netlist.capacitors_on(netlist_text, "sar_comparator", "INP")
-                + array.other_capacitance)
-    array_capacitance = array_units * unit_capacitance
+                + array.other_capacitance - array.plate_capacitance)
     report["alpha_element_sum"] = array_capacitance / (array_capacitance + elements)
     report["top_plate_elements_ff"] = elements * 1e15
-    report["top_plate_parasitic_ff"] = (unit_capacitance / sides["p"].step_per_unit - array_capacitance) * 1e15
+    report["top_plate_parasitic_ff"] = (mean_unit / sides["p"].step_per_unit - array_capacitance) * 1e15
     report["unit_capacitance_ff"] = unit_capacitance * 1e15
+    report["mean_unit_ff"] = mean_unit * 1e15
     report["weight_disagreements"] = disagreements
     report["alpha_mismatch_pct"] = abs(report["alpha_weights_p"] / report["alpha_weights_n"] - 1) * 100
     net, coupling = array.largest_top_coupling()

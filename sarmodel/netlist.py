@@ -58,6 +58,12 @@ class Array:
     def other_capacitance(self):
         return sum(capacitor.capacitance for capacitor in self.other)
 
+    @property
+    def plate_capacitance(self):
+        """Plain capacitance (F) from TOP to the switched plates, which switches with the weights."""
+        plates = {capacitor.plate for capacitor in self.switched}
+        return sum(capacitor.capacitance for capacitor in self.other if set(capacitor.nodes) & plates)
+
     def top_coupling(self):
         """Plain capacitance (F) from TOP to each net other than its own plates and the supplies."""
         own = {capacitor.plate for capacitor in self.switched} | set(SUPPLIES)

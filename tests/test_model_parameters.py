@@ -96,6 +96,15 @@ def test_measured_weights_take_the_place_of_unit_counts(tmp_path):
     assert 0.05 < report["weights_dnl_lsb"] < 0.3
 
 
+def test_plain_capacitance_to_the_plates_belongs_to_the_array(tmp_path):
+    text = (ROOT / "cells/sar_cdac.spice").read_text().replace("CW10 PLATE10 VSS 5f", "CW10 PLATE10 VSS 5f\nCF10 TOP PLATE10 10.24f")
+    parameters, report, tables = model_parameters.build(settings(tmp_path, text), measured())
+    assert report["top_plate_elements_ff"] == pytest.approx(275.0)
+    assert report["mean_unit_ff"] == pytest.approx(report["unit_capacitance_ff"] + 0.01)
+    assert parameters.p.total_capacitance == pytest.approx(report["mean_unit_ff"] * 1e-15 * 1024 / 0.98)
+    assert report["top_coupling_ff"] == 0.0
+
+
 def test_missing_block_results_fail_with_a_message(tmp_path):
     with pytest.raises(logs.RunError, match="no run log"):
         model_parameters.read_runs(tmp_path, {"comparator_offset": "offset_mv = 0.01\n"},

@@ -109,6 +109,7 @@ def test_extraction_coupling_from_top_per_net():
     assert coupling["ctrl9"] == pytest.approx(0.11e-15, rel=1e-9)
     net, value = array.largest_top_coupling()
     assert net == "ctrl3" and value == pytest.approx(0.13e-15, rel=1e-9)
+    assert array.plate_capacitance == pytest.approx(7.5e-15, rel=1e-9)
 
 
 @pytest.mark.parametrize("ctrl9", ["1.5e-16", "1.1e-16"])

@@ -139,11 +139,11 @@ def _extracted_without(pattern):
     (EXTRACTED.replace("Cw4 TOP CTRL3 9.0e-17", "Cw4 TOP CTRL3 9.0e-1.7"), "cw4: '9.0e-1.7' is not a number"),
     (EXTRACTED.replace("Cw4 TOP CTRL3 9.0e-17", "Cw4 TOP CTRL3"), "cw4: no nodes or no model|two nodes"),
     (EXTRACTED.replace("Cw4 TOP CTRL3 9.0e-17", "Cw4 TOP TOP 9.0e-17"), "both nodes on TOP"),
-    (EXTRACTED.replace("TOP PLATE8 sky130_fd_pr__cap_mim_m3_1 l=2.5 w=2.5", "TOP PLATE8 sky130_fd_pr__cap_mim_m3_1 l=2.5 w=3",
-                       1), "plate8 holds"),
-    (EXTRACTED.replace("VSS VSS sky130_fd_pr__cap_mim_m3_1 l=2.5 w=2.5", "PLATE6 VSS sky130_fd_pr__cap_mim_m3_1 l=2.5 w=2.5", 1),
+    (EXTRACTED.replace("PLATE8 sky130_fd_pr__cap_mim_m3_1 l=2.5 w=2.5", "PLATE8 sky130_fd_pr__cap_mim_m3_1 l=2.5 w=3", 1),
+     "plate8 holds"),
+    (EXTRACTED.replace("VSS VSS sky130_fd_pr__cap_mim_m3_1 l=2.5", "PLATE6 VSS sky130_fd_pr__cap_mim_m3_1 l=2.5", 1),
      "between plate6 and vss, not on TOP"),
-    (EXTRACTED.replace("VSS VSS sky130_fd_pr__cap_mim_m3_1 l=2.5 w=2.5", "VSS VSS sky130_fd_pr__cap_mim_m3_1 l=2,5 w=2.5", 1),
+    (EXTRACTED.replace("VSS VSS sky130_fd_pr__cap_mim_m3_1 l=2.5", "VSS VSS sky130_fd_pr__cap_mim_m3_1 l=2,5", 1),
      "'2,5' is not a number"),
 ])
 def test_broken_extraction_fails(text, message):

@@ -6,7 +6,9 @@ plan. They worked concrete cases by hand and in numpy and ran no circuit simulat
 keeps each finding with its failing case, its severity, the fix now in the design, and the run
 that covers it. A second reading of the plan added R8, and R9 records a change made during design.
 R10 to R18 come from a second round, in which the first cut was read and run and the plan for the
-drawn core and the model was read. R19 records a change made while the model was built.
+drawn core and the model was read. R19 records a change made while the model was built. R20 to R30
+come from a third round, in which the landed design was read and run and the plan for the drawn
+arrays, the drawn core, the self-timed mode and the controller's power was read.
 
 .. list-table::
    :header-rows: 1
@@ -168,3 +170,28 @@ drawn core and the model was read. R19 records a change made while the model was
        ignored already.
      - The model bench's ``held_fit_residual`` figures and row ``model_sndr_stretch``; the
        converter bench's gain error.
+   * - R20
+     - On a fresh clone ``make converter`` stopped after 5 s with "there is no file
+       build/layout/sar_bootstrap.gds", because the target did not build the layout.
+     - serious
+     - ``make converter`` and ``make layout-png`` depend on ``setup`` and ``layout``; the README
+       says what each command needs before it.
+     - ``.ci/run`` runs ``make converter`` on a fresh clone of the checkout beside ``make test``
+       and fails when it fails.
+   * - R21
+     - The converter bench printed range_margin_lsb and vtop_min_v, but no row read them, so a
+       top plate over its 0.3 pF budget (R1) or a reset order that lets a plate undershoot (R3)
+       failed nothing until a code clipped.
+     - medium
+     - Rows of the project's own at every corner.
+     - Rows ``range_margin`` (at least 12 LSB) and ``vtop_min`` (at least -0.1 V).
+   * - R22
+     - cdac_settle took its reference 299 ns after the step with the comparator held in reset,
+       so the error at 55 ns was the comparator's floating tail still pulling the plate (about
+       89 uV at tt and 86 uV at ss_cold, the same to ngspice's printed digits).
+     - medium
+     - The bench clocks the comparator through the core's OR gate, and its post script reads
+       TOP from the waveform at the comparison that follows each step (the clock source's
+       falling edge) against the same phase eight clocks (1 us) later.
+     - Row ``cdac_settle`` of the drawn array's configuration at every corner;
+       tests/test_cdac_step_post.py.

@@ -16,65 +16,57 @@
 XMP10 PLATE10 CTRL10 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=3.1 l=0.35 as=0.899 ad=0.899 ps=6.78 pd=6.78 m=3
 XMN10 PLATE10 CTRL10 VSS VSS sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 as=0.667 ad=0.667 ps=5.18 pd=5.18
 XC10 TOP PLATE10 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=423 m=423
-CW10 PLATE10 VSS 5f
 
 * weight 256
 XMP9 PLATE9 CTRL9 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=2.8 l=0.35 as=0.812 ad=0.812 ps=6.18 pd=6.18 m=2
 XMN9 PLATE9 CTRL9 VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 as=0.406 ad=0.406 ps=3.38 pd=3.38
 XC9 TOP PLATE9 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=256 m=256
-CW9 PLATE9 VSS 5f
 
 * weight 148
 XMP8 PLATE8 CTRL8 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=3.3 l=0.35 as=0.957 ad=0.957 ps=7.18 pd=7.18
 XMN8 PLATE8 CTRL8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
 XC8 TOP PLATE8 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=148 m=148
-CW8 PLATE8 VSS 5f
 
 * weight 84
 XMP7 PLATE7 CTRL7 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=1.85 l=0.35 as=0.5365 ad=0.5365 ps=4.28 pd=4.28
 XMN7 PLATE7 CTRL7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 as=0.1334 ad=0.1334 ps=1.5 pd=1.5
 XC7 TOP PLATE7 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=84 m=84
-CW7 PLATE7 VSS 5f
 
 * weight 48
 XMP6 PLATE6 CTRL6 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=1.05 l=0.35 as=0.3045 ad=0.3045 ps=2.68 pd=2.68
 XMN6 PLATE6 CTRL6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XC6 TOP PLATE6 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=48 m=48
-CW6 PLATE6 VSS 5f
 
 * weight 28
 XMP5 PLATE5 CTRL5 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.62 l=0.35 as=0.1798 ad=0.1798 ps=1.82 pd=1.82
 XMN5 PLATE5 CTRL5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XC5 TOP PLATE5 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=28 m=28
-CW5 PLATE5 VSS 5f
 
 * weights 16 to 2, minimum devices
 XMP4 PLATE4 CTRL4 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMN4 PLATE4 CTRL4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XC4 TOP PLATE4 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=16 m=16
-CW4 PLATE4 VSS 5f
 
 XMP3 PLATE3 CTRL3 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMN3 PLATE3 CTRL3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XC3 TOP PLATE3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=9 m=9
-CW3 PLATE3 VSS 5f
 
 XMP2 PLATE2 CTRL2 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMN2 PLATE2 CTRL2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XC2 TOP PLATE2 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=5 m=5
-CW2 PLATE2 VSS 5f
 
 XMP1 PLATE1 CTRL1 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMN1 PLATE1 CTRL1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XC1 TOP PLATE1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=3 m=3
-CW1 PLATE1 VSS 5f
 
 XMP0 PLATE0 CTRL0 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMN0 PLATE0 CTRL0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XC0 TOP PLATE0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=2 m=2
-CW0 PLATE0 VSS 5f
 
 * unit weight and dummy, never switched
 XCUNIT TOP VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=1
 XCDUMMY TOP VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=1
+
+* edge dummies around the array, both plates on VSS
+XCRING VSS VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=132 m=132
 .ends

@@ -93,7 +93,7 @@ def test_defaults_of_m_and_mult():
     (_replaced("XMN4 PLATE4 CTRL4", "XMN4 PLATE4 CTRL5"), "plate4 is driven from CTRL5 and CTRL4"),
     (_replaced("XMP4 PLATE4 CTRL4", "XMP4 PLATE4 CTRL5").replace("XMN4 PLATE4 CTRL4", "XMN4 PLATE4 CTRL5"),
      "CTRL5 drives two plates"),
-    (_replaced("CW5 PLATE5 VSS 5f", "XC5B TOP PLATE5 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5"),
+    (_replaced("mult=28 m=28\n", "mult=28 m=28\nXC5B TOP PLATE5 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5\n"),
      "CTRL5 has two capacitors"),
     (_replaced("XC5 TOP PLATE5", "XC5 TOP TOP"), "both terminals"),
     (_replaced("mult=84 m=84", "mult=84 m=8x4"), "'8x4' is not a number"),

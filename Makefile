@@ -5,7 +5,7 @@ IVERILOG := iverilog -g2012
 
 .PHONY: all setup controller logic layout layout-png test converter flow crossings mismatch plots datasheet clean
 
-LAYOUT_CELLS := sar_comparator sar_latch sar_bootstrap
+LAYOUT_CELLS := sar_comparator sar_latch sar_bootstrap sar_cdac
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -195,12 +195,15 @@ set ring_out 3.6
 # column has one strap beside it. The strap couples to the tracks where these cross the gaps
 # between rows, most to the nearest one. VSS therefore runs next to the strap, then the
 # smallest weights, and the largest weights farthest away, where their tracks serve most of
-# the column. The order is mirrored in columns whose strap is on the left.
+# the column. The order is mirrored in columns whose strap is on the left. Neighbouring tracks
+# alternate between metal2 and metal1, because on one layer at 0.21 um apart they added up to
+# 110 fF between two plates, which slowed the small weights' settling.
 set nets [concat VSS [lreverse $controls]]
 set track_pitch 0.35
 set middle [expr {([llength $nets] - 1) / 2.0}]
 foreach net $nets index [lsearch -all $nets *] {
     set track($net) [expr {($middle - $index) * $track_pitch}]
+    set track_layer($net) [expr {$index % 2 ? "metal1" : "metal2"}]
 }
 proc strap_side {column} {
     if {$column % 2} {
@@ -289,6 +292,21 @@ for {set k 0} {$k <= $last} {incr k} {
     rect metal3 [expr {$right + $plate_x}] [expr {$y - 1.0}] [expr {$right + $ring_in}] [expr {$y + 1.0}]
 }
 
+# Plate or bus at (x, y) down to a track on metal2 or metal1. A metal1 track is reached through
+# a metal2 pad that runs 0.42 um down from the via2, no wider than the via, to keep clear of
+# the neighbouring metal2 tracks.
+proc drop {x y layer} {
+    via2 $x $y
+    if {$layer eq "metal1"} {
+        set y1 [expr {$y - 0.42}]
+        rect metal2 [expr {$x - 0.13}] [expr {$y1 - 0.16}] [expr {$x + 0.13}] $y
+        rect metal1 [expr {$x - 0.13}] [expr {$y1 - 0.16}] [expr {$x + 0.13}] [expr {$y1 + 0.16}]
+        rect via1 [expr {$x - 0.13}] [expr {$y1 - 0.13}] [expr {$x + 0.13}] [expr {$y1 + 0.13}]
+        return $y1
+    }
+    return $y
+}
+
 # Plates
 # Each active plate drops by via2 to its own net's track under the column. The tracks run
 # down to the buses below the array, VSS to the ring.
@@ -313,16 +331,15 @@ for {set col 0} {$col < $side} {incr col} {
     for {set row 0} {$row < $side} {incr row} {
         set net [net_of $weight($col,$row)]
         set y [expr {($row + 1) * $pitch_y + $via_y}]
-        via2 [expr {$x + [strap_side $i] * $track($net)}] $y
-        set highest($net) $y
+        set highest($net) [drop [expr {$x + [strap_side $i] * $track($net)}] $y $track_layer($net)]
     }
     foreach net $nets {
         if {$highest($net) eq ""} {
             continue
         }
         set tx [expr {$x + [strap_side $i] * $track($net)}]
-        rect metal2 [expr {$tx - 0.07}] $bus_y($net) [expr {$tx + 0.07}] $highest($net)
-        via2 $tx $bus_y($net)
+        set low [drop $tx $bus_y($net) $track_layer($net)]
+        rect $track_layer($net) [expr {$tx - 0.07}] $low [expr {$tx + 0.07}] $highest($net)
         set bus_left($net) [expr {min($bus_left($net), $tx)}]
         set bus_right($net) [expr {max($bus_right($net), $tx)}]
     }

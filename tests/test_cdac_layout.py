@@ -16,13 +16,15 @@ GDS = ROOT / "build/layout/sar_cdac.gds"
 SCHEMATIC = ROOT / "cells/sar_cdac.spice"
 
 # sky130 GDS layers, drawing and label purposes
+MET1 = (68, 20)
+VIA1 = (68, 44)
 MET2 = (69, 20)
 VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
 CAPM = (89, 44)
-LABELS = {MET2: [(69, 5), (69, 16)], MET3: [(70, 5), (70, 16)], MET4: [(71, 5), (71, 16)]}
+LABELS = {MET1: [(68, 5), (68, 16)], MET2: [(69, 5), (69, 16)], MET3: [(70, 5), (70, 16)], MET4: [(71, 5), (71, 16)]}
 
 SIDE = 32
 UNIT_UM = 2.5
@@ -79,8 +81,8 @@ def array():
     odd = [box for box in units if box.width() != size or box.height() != size]
     assert not odd, f"{len(odd)} capm shapes are not {UNIT_UM} x {UNIT_UM} um, the first at {odd[0]}"
 
-    # Bottom plates: metal3 with the metal2 tracks and buses under it
-    plates, plate_layers = _extractor(layout, top, [MET2, VIA2, MET3])
+    # Bottom plates: metal3 with the metal1 and metal2 tracks and the buses
+    plates, plate_layers = _extractor(layout, top, [MET1, VIA1, MET2, VIA2, MET3])
 
     # Top plates: capm, the via3 on it, metal4. Via3 outside the capm joins metal3 to metal4
     # and is left out, so that a top plate never reaches a bottom plate through it.

@@ -80,6 +80,7 @@ deck and in Magic, LVS and the cell's own rows at the four corners:
 | | | latch_hold (≤ 50 mV) | 20.7 | 27.6 | 22.6 | 23.4 |
 | sar_bootstrap (one side) | 1313 | bootstrap_ron (≤ 150 Ω) | 50.7 | 56.8 | 85.9 | 57.2 |
 | | | bootstrap_droop (≤ 0.5 LSB) | 0.0004 | 0.0021 | 0.0128 | 0.0154 |
+| sar_cdac (one side) | 29605 | cdac_settle (≤ 0.25 LSB) | 0.037 | 0.140 | 0.115 | 0.064 |
 
 Four planted faults run in every sign-off of the main configuration, each on a patched copy.
 comparator_narrow_pair enters the input pair 3.2 µm wide instead of 32 µm and is caught by
@@ -108,11 +109,26 @@ coupling has a mirror of equal length. tests/test_comparator_layout.py reads the
 pair's common centroid, its ABBA order and its dummies. The pictures are made by
 `make layout-png`.
 
+The array (sar_cdac) holds 32 × 32 MIM units of 2.5 µm on a 4.8 × 4.4 µm pitch inside a ring of
+132 dummies whose two plates are on VSS. The script reads the unit counts from the schematic and
+hands out point-symmetric pairs of positions, nearest the centre first, to the weights in rising
+order, so the small weights sit in the middle and every centroid lies within 0.71 pitch of the
+centre. It writes the pattern to build/layout/sar_cdac_pattern.txt. Every unit has its own metal3
+plate, which drops by via2 to its weight's track under the column, and the tracks run down to
+one metal3 bus a weight and the row of eleven drivers below. TOP is a metal4 mesh, a strap along
+every row and one in every other gap between columns, and leaves in the middle of the top edge.
+Magic extracts each unit as a 2.5 × 2.5 µm device with about 0.9 fF of wiring to its own plate
+beside it, so the unit is the array's extracted total over its 1024 units.
+tests/test_cdac_layout.py reads the closed ring, the 1024 units on TOP, each weight's unit count
+and each centroid from the GDS.
+
 | sar_comparator | sar_latch |
 |---|---|
 | ![sar_comparator](doc/layout/sar_comparator.png) | ![sar_latch](doc/layout/sar_latch.png) |
 
-![sar_bootstrap](doc/layout/sar_bootstrap.png)
+| sar_bootstrap | sar_cdac |
+|---|---|
+| ![sar_bootstrap](doc/layout/sar_bootstrap.png) | ![sar_cdac](doc/layout/sar_cdac.png) |
 
 ## Files
 
@@ -125,7 +141,7 @@ pair's common centroid, its ABBA order and its dummies. The pictures are made by
 | `benches/` | ngspice decks and their post scripts; the model, agreement, controller (Icarus, under logic/) and flow benches; the datasheet's plot and table generators |
 | `sarmeas/` | Measurement code: weighted sum, endpoint fit, sine fit, spectra, and the model's block runs |
 | `sarmodel/` | The numpy model: the charge equations of a conversion, and the weights read from the array netlist, the RTL and the kit's MIM mismatch |
-| `tests/` | pytest tests of the measurement code, the model, the bench parsers and the drawn comparator's pair, and the planted faults |
+| `tests/` | pytest tests of the measurement code, the model, the bench parsers and the drawn comparator's pair and array's placement, and the planted faults |
 | `signoff/` | The main configuration with its copy of the specification's limits, one configuration a drawn cell, the crossings sweep (sweeps/) and the open items |
 | `doc/` | The datasheet and its plots, the design review table, the design failure notes, the crossings and mismatch records and the layout pictures |
 
@@ -140,7 +156,7 @@ that failed stands in `signoff/pending`.
 
 ```
 make converter   # installs the Python packages, builds the controller, converts at typical
-make layout      # draws the comparator, latch and switch into build/layout/
+make layout      # draws the comparator, latch, switch and array into build/layout/
 make test        # the tests, then signoff run on every configuration in signoff/, all at once
 make crossings   # outside CI: each block's shortest bench at the crossings (doc/crossings.md)
 make mismatch    # outside CI: the converter at tt over 8 mismatch seeds (doc/mismatch.md)

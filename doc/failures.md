@@ -82,3 +82,12 @@ In one whole CI run the agreement bench's converter at ff_hot stopped after one 
 
 ## Agreement bench found no codes in a clone with capitals in its path
 In a clone under a folder with capitals in its name, every corner of the agreement bench failed with "0 codes in the converter's log". ngspice lower-cases the deck it reads, sim_args of the d_cosim model too, so the controller's image was looked for at a path that does not exist, and the converter ran with no controller (the bench failed loud on the missing codes). The decks that the model's block runs write now reach the image through a lower-case link in their run folder, as signoff does for its own decks.
+
+## Array units beside the dummy ring came out short
+The first drawn array had a TOP strap only in the gaps between active columns, and its row straps stopped 0.3 um before the dummies. A unit in the middle gets about 1.1 fF of extracted coupling from the mesh to its own plate beside the device, and the units next to the ring lost part of it. The MSB, which holds every unit beside the ring, came out 0.77 unit short of its 423. The outer gaps, between the dummy columns and the active ones, now carry a strap like the others, and the active rows run into them.
+
+## Extracted weights followed their track lengths
+With a metal4 strap in every gap between columns, each strap coupled to the metal2 tracks next to it wherever they cross the gaps between rows. A weight then gained coupling with the length of its tracks rather than with its unit count, and the small weights in the middle, whose tracks run down half the array, gained the most. The extracted weights alone gave 0.67 LSB of DNL in the model. Now every other gap has a strap, so each column has exactly one beside it, the tracks are ordered with VSS and the smallest weights on the strap's side, and a metal2 band on VSS runs under every strap. The extracted weights give 0.06 LSB, for about 20 fF more from TOP to VSS.
+
+## Small weights settled slowly once the plates were drawn
+The twelve tracks under a column first ran on metal2 alone, 0.21 um apart, and the neighbouring weights' tracks added up to 110 fF from PLATE5 to PLATE6 and 82 fF to PLATE4. PLATE5 then carried 260 fF of wiring beside its 28 units, and the CTRL5 step settled to 0.21 LSB at ss_cold against 0.25. Neighbouring tracks now alternate between metal1 and metal2, which leaves 236 fF on PLATE5 and 0.14 LSB at ss_cold.

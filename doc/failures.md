@@ -90,4 +90,4 @@ The first drawn array had a TOP strap only in the gaps between active columns, a
 With a metal4 strap in every gap between columns, each strap coupled to the metal2 tracks next to it wherever they cross the gaps between rows. A weight then gained coupling with the length of its tracks rather than with its unit count, and the small weights in the middle, whose tracks run down half the array, gained the most. The extracted weights alone gave 0.67 LSB of DNL in the model. Now every other gap has a strap, so each column has exactly one beside it, the tracks are ordered with VSS and the smallest weights on the strap's side, and a metal2 band on VSS runs under every strap. The extracted weights give 0.06 LSB, for about 20 fF more from TOP to VSS.
 
 ## Small weights settled slowly once the plates were drawn
-The twelve tracks under a column first ran on metal2 alone, 0.21 um apart, and the neighbouring weights' tracks added up to 110 fF from PLATE5 to PLATE6 and 82 fF to PLATE4. PLATE5 then carried 260 fF of wiring beside its 28 units, and the CTRL5 step settled to 0.21 LSB at ss_cold against 0.25. Neighbouring tracks now alternate between metal1 and metal2, which leaves 236 fF on PLATE5 and 0.14 LSB at ss_cold.
+The twelve tracks under a column first ran on metal2 alone, 0.21 um apart, and the neighbouring weights' tracks added up to 110 fF from PLATE5 to PLATE6 and 82 fF to PLATE4. PLATE5 then carried 260 fF of wiring beside its 28 units, and the CTRL5 step settled to 0.21 LSB at ss_cold against 0.25. Neighbouring tracks now alternate between metal1 and metal2, which leaves 236 fF on PLATE5 and 0.14 LSB at ss_cold. The metal1 tracks pass under the capm edges. The KLayout deck that signoff runs (sky130A_mr.drc) has no capm.10 rule, and its DRC and Magic's pass.

@@ -1,4 +1,4 @@
-# sar_cdac layout: 32 x 32 MIM units in a ring of VSS dummies, TOP mesh on metal4, plate tracks on metal2, drivers below
+# sar_cdac layout: 32 x 32 MIM units in a ring of VSS dummies, TOP mesh on metal4, plate tracks on metal1 and metal2, drivers below
 
 source layout/common.tcl
 read_schematic cells/sar_cdac.spice
@@ -177,7 +177,7 @@ close $file
 
 # Unit geometry
 # Pitches of 4.8 um by 4.4 um keep every plate 1.34 um from its neighbours' capm (capm.11)
-# and leave room under each column for twelve metal2 tracks, one per plate net and VSS.
+# and leave room under each column for twelve tracks, one per plate net and VSS.
 set pitch_x 4.8
 set pitch_y 4.4
 set capm 1.25

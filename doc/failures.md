@@ -85,3 +85,12 @@ In a clone under a folder with capitals in its name, every corner of the agreeme
 
 ## First measured weight read the comparator's tail
 The first weights run stepped the P side's 423 weight first after sampling. Read 50 to 200 ns after each edge, that weight came out 0.35 to 0.4 unit short on P while N read within 0.01 unit, so the sides' alpha differed by 0.06% on two identical schematic arrays. With the comparator held in reset its tail floats one threshold below the higher top plate, and after the first large step from the sampled state it relaxes for about a microsecond, pulling that plate by 144 µV at 50 ns. Later steps start from a tail that has already followed a large step and settle within a few µV. The run now steps both 423 weights once before the measured slots, and with 300 ns slots the two sides agree within 0.0034% at tt, the same at reltol 1e-5 and with 600 ns or 1 µs slots.
+
+## Array units beside the dummy ring came out short
+The first drawn array had a TOP strap only in the gaps between active columns, and its row straps stopped 0.3 um before the dummies. A unit in the middle gets about 1.1 fF of extracted coupling from the mesh to its own plate beside the device, and the units next to the ring lost part of it. The MSB, which holds every unit beside the ring, came out 0.77 unit short of its 423. The outer gaps, between the dummy columns and the active ones, now carry a strap like the others, and the active rows run into them.
+
+## Extracted weights followed their track lengths
+With a metal4 strap in every gap between columns, each strap coupled to the metal2 tracks next to it wherever they cross the gaps between rows. A weight then gained coupling with the length of its tracks rather than with its unit count, and the small weights in the middle, whose tracks run down half the array, gained the most. The extracted weights alone gave 0.67 LSB of DNL in the model. Now every other gap has a strap, so each column has exactly one beside it, the tracks are ordered with VSS and the smallest weights on the strap's side, and a metal2 band on VSS runs under every strap. The extracted weights give 0.06 LSB, for about 20 fF more from TOP to VSS.
+
+## Small weights settled slowly once the plates were drawn
+The twelve tracks under a column first ran on metal2 alone, 0.21 um apart, and the neighbouring weights' tracks added up to 110 fF from PLATE5 to PLATE6 and 82 fF to PLATE4. PLATE5 then carried 260 fF of wiring beside its 28 units, and the CTRL5 step settled to 0.21 LSB at ss_cold against 0.25. Neighbouring tracks now alternate between metal1 and metal2, which leaves 236 fF on PLATE5 and 0.14 LSB at ss_cold. The metal1 tracks pass under the capm edges. The KLayout deck that signoff runs (sky130A_mr.drc) has no capm.10 rule, and its DRC and Magic's pass.

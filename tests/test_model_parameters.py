@@ -83,8 +83,7 @@ def test_measured_weights_take_the_place_of_unit_counts(tmp_path):
     # 1.5 fF from TOP to CTRL3's wire at 1.8/1.2 takes 0.16 unit of 14 fF from the 9-unit weight
     steps = UNITS.astype(float)
     steps[7] -= 0.16
-    text = (ROOT / "cells/sar_cdac.spice").read_text().replace("CW3 PLATE3 VSS 5f",
-                                                              "CW3 PLATE3 VSS 5f\nCC3 CTRL3 TOP 1.5f")
+    text = (ROOT / "cells/sar_cdac.spice").read_text().replace("\n.ends", "\nCC3 CTRL3 TOP 1.5f\n.ends")
     parameters, report, tables = model_parameters.build(settings(tmp_path, text), measured(weights_p=steps,
                                                                                            alpha_n=0.979))
     expected = steps / steps.sum() * UNITS.sum()
@@ -98,8 +97,7 @@ def test_measured_weights_take_the_place_of_unit_counts(tmp_path):
 
 
 def test_plain_capacitance_to_the_plates_belongs_to_the_array(tmp_path):
-    text = (ROOT / "cells/sar_cdac.spice").read_text().replace("CW10 PLATE10 VSS 5f",
-                                                              "CW10 PLATE10 VSS 5f\nCF10 TOP PLATE10 10.24f")
+    text = (ROOT / "cells/sar_cdac.spice").read_text().replace("\n.ends", "\nCF10 TOP PLATE10 10.24f\n.ends")
     parameters, report, tables = model_parameters.build(settings(tmp_path, text), measured())
     assert report["top_plate_elements_ff"] == pytest.approx(275.0)
     assert report["mean_unit_ff"] == pytest.approx(report["unit_capacitance_ff"] + 0.01)

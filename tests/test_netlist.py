@@ -78,7 +78,7 @@ def test_flat_deck_couples_top_to_one_control():
 
 
 def test_a_second_device_on_a_plate_adds_to_its_weight():
-    array = read_array(_replaced("CW5 PLATE5 VSS 5f", "XC5B PLATE5 TOP sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5"))
+    array = read_array(_replaced("mult=28 m=28\n", "mult=28 m=28\nXC5B PLATE5 TOP sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5\n"))
     weight = array.switched[5]
     assert (weight.name, weight.units, weight.devices) == ("xc5", 29, 2)
     # 28 copies sharing one draw and one unit of its own: sigma^2 = (28^2/28 + 1)/29^2 of a unit's

@@ -18,9 +18,12 @@ CWSAMPLE SAMPLE_BUF VSS 5f
 XSP VDD VSS SAMPLE_BUF VINP TOPP sar_bootstrap
 XSN VDD VSS SAMPLE_BUF VINN TOPN sar_bootstrap
 
-* top-plate routing, estimated until the core is drawn
-CWTOPP TOPP VSS 250f
-CWTOPN TOPN VSS 250f
+* Top-plate wiring from each array's TOP exit to its switch and the comparator, estimated until
+* the core is drawn: about 60 um of 1 um metal4 between VSS shield wires, 0.27 fF/um from Magic's
+* metal4 area, fringe and sidewall coefficients, rounded up. The arrays' own mesh is in their
+* extraction.
+CWTOPP TOPP VSS 20f
+CWTOPN TOPN VSS 20f
 
 * control buffers
 XBCTRLP10 CTRLP10 VSS VSS VDD VDD CTRLP10_BUF sky130_fd_sc_hd__buf_1

@@ -17,16 +17,15 @@ END = "<!-- end of rows -->"
 
 # What each bench simulates, for the source column
 SOURCES = {
-    "converter": "transistors",
-    "tone": "transistors",
-    "sampler": "transistors",
-    "cdac_step": "schematic array",
+    "converter": "extracted cells, core wiring estimated",
+    "tone": "extracted cells, core wiring estimated",
+    "sampler": "extracted cells, core wiring estimated",
     "comparator_noise": "extracted, .noise estimate",
     "comparator_offset": "extracted",
     "comparator_decision": "extracted",
     "comparator_balance": "extracted",
     "model": "model",
-    "agreement": "model and transistors",
+    "agreement": "model and extracted cells",
     "logic": "RTL in Icarus",
     "flow": "routed netlist",
 }

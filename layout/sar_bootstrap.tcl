@@ -115,7 +115,7 @@ proc terminals {name} {
 # row, left to right
 # A riser carries a net between the channels in the gap it is given.
 set row {
-    XMPI XMNI {riser SAMPLE_N} XMPD XMND {riser DELAY} XMCD XMPR XMNR {riser RELEASE}
+    XMPI XMNI {riser SAMPLE_N} XMPD XMND {riser DELAY} XMCD XMPR XMNR XMPRS XMNRS {riser RELEASE}
     XMNGD {riser VDD} XMNG XMSW {riser GATE} XMNIN XMNXG XMNX XMPX XMNB {riser HOLD}
     XMPC XMPG
 }
@@ -140,7 +140,7 @@ set row_end $x
 # channel tracks, index 0 next to the row
 # Nets that share a track are apart along it.
 set top_tracks {
-    {SAMPLE_N PULL HOLD} {DELAY RELEASE VIN} {BOTTOM} {GATE} {BOOT} {VDD} {VSS}
+    {SAMPLE_N STACK PULL HOLD} {DELAY RELEASE VIN} {BOTTOM} {GATE} {BOOT} {VDD} {VSS}
 }
 set bottom_tracks {
     {SAMPLE_N GATE} {DELAY VDD HOLD} {SAMPLE} {RELEASE}

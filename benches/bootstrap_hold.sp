@@ -10,8 +10,10 @@ VDD VDD 0 {vdd}
 VLOGIC VLOGIC 0 {vdd}
 VREFS VREFS 0 {vref}
 
-* SAMPLE low for 300 ns to charge the boot capacitor, then 375 ns of tracking
-VSMP SAMPLE_IN 0 PWL(0 0 300n 0 301n {vdd} 675n {vdd} 676n 0)
+* SAMPLE low for 300 ns to charge the boot capacitor, then 375 ns of tracking, and after the
+* hold a second, short track at 1.2 V for the stress of both edges at the top of the input range
+VSMP SAMPLE_IN 0 PWL(0 0 300n 0 301n {vdd} 675n {vdd} 676n 0
++ 2300n 0 2301n {vdd} 2400n {vdd} 2401n 0)
 XBSMP SAMPLE_IN 0 0 VLOGIC VLOGIC SAMPLE sky130_fd_sc_hd__buf_4
 
 * Input steps 1.2, 0.9, 0.6, 0.3 and 0 V at the switch's pin. The source sits iinj*rin below
@@ -21,7 +23,7 @@ VINS VIN_SRC 0 PWL(0 {1.2 - iinj*rin}
 + 420n {0.9 - iinj*rin} 421n {0.6 - iinj*rin}
 + 480n {0.6 - iinj*rin} 481n {0.3 - iinj*rin}
 + 540n {0.3 - iinj*rin} 541n {-iinj*rin}
-+ 640n {-iinj*rin} 641n 0)
++ 640n {-iinj*rin} 641n 0 2260n 0 2261n 1.2)
 RIN VIN_SRC VIN {rin}
 
 * Current into VTOP while tracking, so VTOP sits above VIN and the switch's source stays
@@ -34,12 +36,14 @@ XLOAD VTOP PLATE sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=1024
 VPLT PLATE_IN 0 PWL(0 0 700n 0 701n {vref})
 XBPLT PLATE_IN 0 0 VREFS VREFS PLATE sky130_fd_sc_hd__buf_16
 
-.save v(VTOP) v(VIN) v(PLATE) v(SAMPLE) v(xdut.gate)
+.save v(VTOP) v(VIN) v(PLATE) v(SAMPLE) v(VDD)
+.save v(xdut.sample_n) v(xdut.delay) v(xdut.release) v(xdut.stack) v(xdut.boot) v(xdut.bottom)
+.save v(xdut.gate) v(xdut.hold) v(xdut.pull)
 
 .control
 set num_threads=1
 
-tran 0.1n 2260n 0 0.5n
+tran 0.1n 2500n 0 0.5n
 
 foreach name top12 pin12 top09 pin09 top06 pin06 top03 pin03 top00 pin00 plate_level held after
   let $name = 1e9
@@ -87,6 +91,67 @@ echo "ron_ohm = $&ron_ohm"
 echo "droop_lsb = $&droop_lsb"
 echo "held_v = $&held_v"
 echo "plate_v = $&plate_v"
+
+* Stress: the largest voltage between gate, drain and source of any device, or across the boot
+* capacitor. Bulk terminals are left out of max_device_v and printed apart as max_bulk_v.
+* The NMOS bulk is VSS, so the switch's gate sits VIN + VDD above it all through tracking,
+* over an inverted channel that holds the oxide to about VDD, and the cascode's drain
+* junction is reverse biased by as much. A 1.8 V device takes that, as it takes any
+* bootstrapped gate in a common p-well.
+* A node missing from the netlist leaves its preset scalar and fails the run below.
+foreach name n_vdd n_sample n_vin n_vtop n_sample_n n_delay n_release n_stack n_boot n_bottom n_gate n_hold n_pull
+  let $name = 0
+end
+let n_vdd = v(VDD)
+let n_sample = v(SAMPLE)
+let n_vin = v(VIN)
+let n_vtop = v(VTOP)
+let n_sample_n = v(xdut.sample_n)
+let n_delay = v(xdut.delay)
+let n_release = v(xdut.release)
+let n_stack = v(xdut.stack)
+let n_boot = v(xdut.boot)
+let n_bottom = v(xdut.bottom)
+let n_gate = v(xdut.gate)
+let n_hold = v(xdut.hold)
+let n_pull = v(xdut.pull)
+foreach name n_vdd n_sample n_vin n_vtop n_sample_n n_delay n_release n_stack n_boot n_bottom n_gate n_hold n_pull
+  if length($name) < 2
+    echo "bootstrap_hold: no waveform for $name"
+    quit 1
+  end
+end
+
+* every pair that some device has, once
+let max_device_v = 0
+set worst_pair = none
+foreach pair n_sample_n-n_sample n_sample_n-n_vdd n_sample-n_vdd n_sample_n-0 n_sample-0
++ n_boot-n_bottom n_vdd-n_gate n_vdd-n_boot n_gate-n_boot n_bottom-n_release n_bottom-0
++ n_release-0 n_delay-n_sample_n n_delay-n_vdd n_delay-0 n_release-n_delay n_release-n_vdd
++ n_release-n_sample n_release-n_stack n_delay-n_stack n_stack-n_sample n_stack-0
++ n_gate-n_hold n_hold-n_boot n_hold-n_sample n_hold-n_bottom n_sample-n_bottom
++ n_gate-n_bottom n_hold-n_vdd n_bottom-n_vin n_gate-n_vin n_gate-n_pull n_vdd-n_pull
++ n_pull-n_sample_n n_pull-0 n_vtop-n_gate n_vtop-n_vin
+  let across = vecmax(abs($pair))
+  if across > max_device_v
+    let max_device_v = across
+    set worst_pair = $pair
+  end
+end
+
+* bulk: VSS under every NMOS, VDD under the PMOS but XMPC and XMPG, which sit on BOOT
+let max_bulk_v = 0
+foreach pair n_sample_n-0 n_sample-0 n_delay-0 n_release-0 n_stack-0 n_bottom-0 n_gate-0
++ n_hold-0 n_vin-0 n_vtop-0 n_pull-0 n_vdd-0 n_vdd-n_sample_n n_vdd-n_sample n_vdd-n_delay
++ n_vdd-n_release n_vdd-n_hold n_boot-n_vdd n_boot-n_gate n_boot-n_hold
+  let across = vecmax(abs($pair))
+  if across > max_bulk_v
+    let max_bulk_v = across
+  end
+end
+echo "max_device_v = $&max_device_v"
+echo "max_bulk_v = $&max_bulk_v"
+echo "bootstrap_hold: largest across $worst_pair"
 let k = 0
 foreach name ron_0v0_ohm ron_0v3_ohm ron_0v6_ohm ron_0v9_ohm ron_1v2_ohm
   let value = ron[k]

@@ -450,7 +450,7 @@ via1 $x $y_tail_bar
 rect metal1 [expr {[get XTAIL right] - 0.115}] $top_tail [expr {[get XSWITCH left] + 0.115}] [expr {$top_tail + 0.23}]
 rect metal1 [expr {-$x_tap - 0.205}] $top_tail [expr {[get XTAIL left] + 0.115}] [expr {$top_tail + 0.23}]
 
-# Bias: the diode beside the tail source, the decoupling PMOS to the right, the long PMOS at the bottom
+# Bias: the diode beside the tail source, the decoupling NMOS to the right, the long PMOS at the bottom
 set width_diode [param XREFTN w]
 set x_diode [expr {$x_tail + [get XTAIL half] + 0.27 + [param XREFTN l] / 2.0 + 0.29}]
 place XREFTN $x_diode [expr {$bottom_tail + $width_diode / 2.0 - $shift_n}] bottom
@@ -459,11 +459,9 @@ set y_bias [get XTAIL pad]
 set width_dect [param XDECT w]
 set half_dect [expr {[param XDECT l] / 2.0 + 0.29}]
 set x_dect [expr {$x_diode + [get XREFTN half] + 0.34 + 0.18 + $half_dect}]
-place XDECT $x_dect [expr {$bottom_tail + $width_dect / 2.0 - $shift_p}] bottom
-set dect_well_left [expr {$x_dect - $half_dect - 0.18}]
+place XDECT $x_dect [expr {$bottom_tail + $width_dect / 2.0 - $shift_n}] bottom
 set dect_tap [expr {$x_dect + $half_dect + 0.27}]
-rect nwell $dect_well_left [expr {$bottom_tail - 0.5}] [expr {$dect_tap + 0.41 + 0.18}] [expr {$top_tail + 0.4}]
-tap n $dect_tap $bottom_tail [expr {$dect_tap + 0.41}] $top_tail
+tap p $dect_tap $bottom_tail [expr {$dect_tap + 0.41}] $top_tail
 
 # tail_bias along the gate pads
 rect metal1 [expr {$x_tail - [get XTAIL padhalf]}] [expr {$y_bias - 0.115}] [expr {$x_dect - [get XDECT padhalf] + 0.3}] [expr {$y_bias + 0.115}]
@@ -474,14 +472,15 @@ via1 $x $y
 via1 $x $y_drop
 wire metal2 $x $y $x $y_drop 0.26
 
-# decoupling PMOS: both columns and the well tap to VDD along the top
+# decoupling NMOS: both columns and its substrate tap along the top, down the tap to the VSS row
 rect metal1 [expr {[get XDECT left] - 0.115}] $top_tail [expr {$dect_tap + 0.41}] [expr {$top_tail + 0.23}]
 
 # substrate row under the tail and bias, VSS
 set y_vss [expr {[get XDECT pad] - 0.115 - 0.45 - 0.205}]
 set vss_left -8.1
-set vss_right [expr {$dect_well_left - 0.3}]
+set vss_right [expr {$dect_tap + 0.41}]
 tap p $vss_left [expr {$y_vss - 0.205}] $vss_right [expr {$y_vss + 0.205}]
+rect metal1 $dect_tap $y_vss [expr {$dect_tap + 0.41}] $bottom_tail
 rect metal1 [expr {-$x_tap - 0.205}] $y_vss [expr {-$x_tap + 0.205}] 0
 set x [get XREFTN right]
 via1 $x $y
@@ -502,18 +501,16 @@ via1 $x $y_bias
 wire metal2 $x $y $x $y_bias 0.26
 set y_ntap [expr {[get XREFTP bottom] - 0.27 - 0.205}]
 set ref_left [expr {-[get XREFTP half]}]
-# The long PMOS and the decoupling PMOS share one well, joined beside the substrate row.
 set ref_right [expr {$x_plate_strap + 0.3}]
 tap n [expr {$ref_left}] [expr {$y_ntap - 0.205}] $ref_right [expr {$y_ntap + 0.205}]
 rect nwell [expr {$ref_left - 0.18}] [expr {$y_ntap - 0.205 - 0.18}] [expr {$ref_right + 0.18}] [expr {$top_ref_p + 0.3}]
-rect nwell $dect_well_left [expr {$top_ref_p}] [expr {$ref_right + 0.18}] [expr {$bottom_tail}]
 set x [get XREFTP left]
 rect metal1 [expr {$x - 0.115}] $y_ntap [expr {$x + 0.115}] [get XREFTP bottom]
 
-# VDD down the right edge on metal3 to the decoupling PMOS and the long PMOS
+# VDD down the right edge on metal3 to the long PMOS
 set x $x_plate_strap
 rect metal3 [expr {$x - 0.25}] $y_ntap [expr {$x + 0.25}] $cap_y
-foreach y [list [expr {$top_tail + 0.115}] $y_ntap] {
+foreach y [list $y_ntap] {
     via2 $x $y
     via1 $x $y
 }
@@ -562,7 +559,7 @@ wire metal2 $x_clk_edge $y_clk_bar [expr {-$x_clk_edge}] $y_clk_bar 0.26
 
 # The clock climbs the left edge only, so a matching dead-end stub on the right edge gives the
 # right MIM and the right half of the latch the same coupling to clk_n as the left. It stops
-# above the decoupling PMOS, whose gate is tail_bias.
+# above the decoupling NMOS, whose gate is tail_bias.
 wire metal2 [expr {-$x_clk_edge}] $y_clk_bar [expr {-$x_clk_edge}] [expr {$top_tail + 1.0}] 0.26
 
 # inverter supplies: NMOS source down to the substrate row, PMOS source and well to the left VDD strap

@@ -3,7 +3,7 @@
 BUILD := build
 IVERILOG := iverilog -g2012
 
-.PHONY: all setup controller logic layout layout-png test converter flow crossings mismatch plots datasheet clean
+.PHONY: all setup controller logic layout layout-png test converter flow crossings mismatch supply plots datasheet clean
 
 LAYOUT_CELLS := sar_comparator sar_latch sar_bootstrap
 PDK_ROOT ?= /opt/pdk
@@ -76,6 +76,16 @@ mismatch: setup layout
 	signoff sim signoff/sar_adc.toml converter --corner tt --samples 8 --out $(BUILD)/mismatch
 	python3 benches/mismatch_table.py $(BUILD)/mismatch/spec/converter > $(BUILD)/mismatch.md
 	cp $(BUILD)/mismatch.md doc/mismatch.md
+
+# Outside CI: the converter at typical with VDD through a bond wire and the grid, run beside the
+# ideal-supply converter (doc/supply.md)
+supply: setup layout
+	rm -rf $(BUILD)/supply
+	signoff sim signoff/sweeps/supply.toml converter --corner tt --out $(BUILD)/supply/ideal & ideal=$$!; \
+	signoff sim signoff/sweeps/supply.toml converter_supply --corner tt --out $(BUILD)/supply/real; status=$$?; \
+	wait $$ideal || status=1; \
+	test $$status -eq 0 && python3 benches/supply_table.py $(BUILD)/supply > $(BUILD)/supply.md && \
+	cp $(BUILD)/supply.md doc/supply.md
 
 # The datasheet's pictures in doc/plots, from the model and tone folders that make test leaves
 plots:

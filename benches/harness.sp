@@ -9,6 +9,16 @@ VREFSRC vref_src 0 pwl(0 0 {tramp} {vref})
 RREF vref_src vref 10
 VSS vss 0 0
 
+* The core takes VDD straight from the source, unless the including deck sets supply_network = 1
+* with the series inductance and resistance of its package and grid after this file.
+.param supply_network=0 lsupply=0 rsupply=0
+.if (supply_network == 1)
+LSUPPLY vdd vdd_wire {lsupply}
+RSUPPLY vdd_wire vdd_core {rsupply}
+.else
+VCORE vdd vdd_core 0
+.endif
+
 * clock through a kit clock buffer, rising edges at multiples of 125 ns
 VCLK clk_src 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
 XCLKBUF clk_src vss vss vddl vddl clk sky130_fd_sc_hd__clkbuf_4
@@ -54,4 +64,4 @@ XBUFCTRLN1 ctrln1_a vss vss vddl vddl ctrln1 sky130_fd_sc_hd__buf_2
 XBUFCTRLN0 ctrln0_a vss vss vddl vddl ctrln0 sky130_fd_sc_hd__buf_2
 
 * the core
-XCORE vdd vss vref vinp vinn clk sample ctrlp10 ctrlp9 ctrlp8 ctrlp7 ctrlp6 ctrlp5 ctrlp4 ctrlp3 ctrlp2 ctrlp1 ctrlp0 ctrln10 ctrln9 ctrln8 ctrln7 ctrln6 ctrln5 ctrln4 ctrln3 ctrln2 ctrln1 ctrln0 comp sar_core
+XCORE vdd_core vss vref vinp vinn clk sample ctrlp10 ctrlp9 ctrlp8 ctrlp7 ctrlp6 ctrlp5 ctrlp4 ctrlp3 ctrlp2 ctrlp1 ctrlp0 ctrln10 ctrln9 ctrln8 ctrln7 ctrln6 ctrln5 ctrln4 ctrln3 ctrln2 ctrln1 ctrln0 comp sar_core

@@ -2,6 +2,9 @@ cicada-sar converter: power-up, reset, a start-up conversion and six DC inputs
 .include ../cells/sar_core.spice
 .include harness.sp
 
+* the core straight on the supply
+VCORE vdd vdd_core 0
+
 * Frame n samples from 2.375 + 2n us to 2.75 + 2n us, and its code is registered at
 * 4.25 + 2n us. Each input is applied at 3 us + 2n us, during the previous conversion.
 .param tramp=1u trst=2.03u

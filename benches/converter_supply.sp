@@ -5,7 +5,8 @@ cicada-sar converter_supply: the converter bench with VDD reaching the core thro
 * Supply path: a bond wire of about 1 nH and 0.1 ohm, and about 1 ohm of on-chip grid from
 * the pad to the core. Nothing decouples the core beyond its own device and wiring capacitance,
 * so every edge of the core's buffers and comparator draws through the whole path.
-.param supply_network=1 lsupply=1n rsupply=1.1
+LSUPPLY vdd vdd_pad 1n
+RSUPPLY vdd_pad vdd_core 1.1
 
 * Frame n samples from 2.375 + 2n us to 2.75 + 2n us, and its code is registered at
 * 4.25 + 2n us. Each input is applied at 3 us + 2n us, during the previous conversion.

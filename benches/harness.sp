@@ -1,6 +1,6 @@
 * Converter harness: ramped supplies, clock, reset, the controller in d_cosim, its bridges
 * and buffers on the logic supply, and the core. The including deck sets tramp, trst and the
-* inputs vinp_src and vinn_src.
+* inputs vinp_src and vinn_src, and joins the supply vdd to the core's vdd_core.
 
 * supplies, the logic supply apart so that the controller stays out of the power figure
 VDD vdd 0 pwl(0 0 {tramp} {vdd})
@@ -8,16 +8,6 @@ VDDL vddl 0 pwl(0 0 {tramp} {vdd})
 VREFSRC vref_src 0 pwl(0 0 {tramp} {vref})
 RREF vref_src vref 10
 VSS vss 0 0
-
-* The core takes VDD straight from the source, unless the including deck sets supply_network = 1
-* with the series inductance and resistance of its package and grid after this file.
-.param supply_network=0 lsupply=0 rsupply=0
-.if (supply_network == 1)
-LSUPPLY vdd vdd_wire {lsupply}
-RSUPPLY vdd_wire vdd_core {rsupply}
-.else
-VCORE vdd vdd_core 0
-.endif
 
 * clock through a kit clock buffer, rising edges at multiples of 125 ns
 VCLK clk_src 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)

@@ -2,6 +2,9 @@ cicada-sar slow tone: 16 conversions of one period at -1 dBFS
 .include ../cells/sar_core.spice
 .include harness.sp
 
+* the core straight on the supply
+VCORE vdd vdd_core 0
+
 * One period of 31.25 kHz over frames 1 to 16. Frame n samples until 2.75 + 2n us and its
 * code is registered at 4.25 + 2n us, so frames 1 to 16 run whole from 4.25 to 36.25 us.
 .param tramp=1u trst=2.03u

@@ -142,8 +142,10 @@ set row_end $x
 set top_tracks {
     {SAMPLE_N STACK PULL HOLD} {DELAY RELEASE VIN} {BOTTOM} {GATE} {BOOT} {VDD} {VSS}
 }
+# SAMPLE takes the outer bottom track, two tracks from RELEASE. Beside it, RELEASE was lifted to
+# 2.03 V at ff_hot at every rising edge of SAMPLE.
 set bottom_tracks {
-    {SAMPLE_N GATE} {DELAY VDD HOLD} {SAMPLE} {RELEASE}
+    {SAMPLE_N GATE} {RELEASE} {DELAY VDD HOLD} {SAMPLE}
 }
 set pitch 0.5
 set row_top 0.0

@@ -90,7 +90,7 @@ At ff_hot with VIN at 1.2 V, the gate pull-down took GATE to VSS while BOOT stil
 The stress figure of bootstrap_hold showed the cascode XMNG at 2.12 V drain to source at ss_cold with VIN at 1.2 V. With 1.62 V on its gate and 1.2 V on its drain side, the cascode conducts weakly, so the lower device emptied PULL before GATE came down. The cascode is now an 8 um lvt device over a 2 um lower device, and the figure is 1.79 V there.
 
 ## Switch stress row over 1.98 V at ff_hot
-bootstrap_stress reads 2.07 V at ff_hot, where the supply itself is 1.98 V. What is left is the overshoot of switching nodes past their rail at the edge of their input, through gate-drain capacitance: RELEASE and SAMPLE_N reach about 2.03 V, DELAY dips to -0.05 V, and the bench's own kit buffer takes the SAMPLE pin to 1.997 V. A node that switches always overshoots a little, so the row cannot be met at the corner whose supply equals its limit. It stands in signoff/pending.
+bootstrap_stress read 2.07 V at ff_hot, where the supply itself is 1.98 V, with RELEASE lifted to 2.03 V by its wiring beside SAMPLE. SAMPLE now runs on the outer bottom track and the figure is 2.03 V. What is left is the overshoot of switching nodes past their rail at the edge of their input, through gate-drain capacitance: RELEASE and SAMPLE_N reach 2.02 V, HOLD 2.00 V, DELAY dips to -0.04 V, and the bench's own kit buffer takes the SAMPLE pin to 1.996 V. A node that switches always overshoots a little, so the row cannot be met at the corner whose supply equals its limit. It stands in signoff/pending.
 
 ## Supply dips reached the comparator's tail bias
 The tail-bias decoupler was a PMOS returned to VDD, so tail_bias followed VDD. A 20 mV, 20 ns VDD dip in precharge moved the next 1 mV decision at ss_cold by 0.39 ns and left 1.4 mV on tail_bias at the clock edge, and the same dip during integration moved the decision by 3.6 ns. The decoupler is now an NMOS of the same size returned to VSS, and the shifts are 0.10 and 0.07 ns with 0.28 mV left on tail_bias.

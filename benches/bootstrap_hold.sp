@@ -93,11 +93,10 @@ echo "held_v = $&held_v"
 echo "plate_v = $&plate_v"
 
 * Stress: the largest voltage between gate, drain and source of any device, or across the boot
-* capacitor. Bulk terminals are left out of max_device_v and printed apart as max_bulk_v.
-* The NMOS bulk is VSS, so the switch's gate sits VIN + VDD above it all through tracking,
-* over an inverted channel that holds the oxide to about VDD, and the cascode's drain
-* junction is reverse biased by as much. A 1.8 V device takes that, as it takes any
-* bootstrapped gate in a common p-well.
+* capacitor. The bulk is left out of max_device_v and printed apart as max_bulk_v. Under the
+* NMOS it is VSS, so the switch's gate sits VIN + VDD above it through tracking, while the
+* inverted channel keeps the oxide at about VDD, and the cascode's drain junction is reverse
+* biased by as much.
 * A node missing from the netlist leaves its preset scalar and fails the run below.
 foreach name n_vdd n_sample n_vin n_vtop n_sample_n n_delay n_release n_stack n_boot n_bottom n_gate n_hold n_pull
   let $name = 0

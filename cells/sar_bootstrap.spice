@@ -18,7 +18,7 @@ XMNB BOTTOM RELEASE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 p
 * it dipped to -0.66 V. When SAMPLE falls, the NAND grounds BOTTOM in the same gate delay
 * as the gate pull-down starts. Grounded two stages later, BOTTOM and BOOT were still high
 * when GATE reached VSS, and BOOT to GATE peaked at 2.09 V at ff_hot.
-* The 4/4 um load keeps the edges of SAMPLE_N off DELAY.
+* The 4/4 um load on DELAY holds the dip that SAMPLE_N's falling edge couples onto it to 40 mV.
 XMPD DELAY SAMPLE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMND DELAY SAMPLE_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMCD VSS DELAY VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58

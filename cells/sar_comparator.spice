@@ -15,7 +15,7 @@ XREFTN tail_bias tail_bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad
 * at the start of integration differs from the bias point that the noise bench uses. It returns
 * to VSS, the reference of the tail source. A decoupler on VDD carried every supply dip onto
 * tail_bias, and a 20 mV dip in precharge moved the next decision by 0.4 ns at ss_cold. The bias
-* sits at 0.67 to 0.70 V, so the NMOS is inverted and gives its full gate capacitance.
+* sits at 0.60 to 0.70 V, so the NMOS is inverted and gives its full gate capacitance.
 XDECT VSS tail_bias VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 as=3.48 ad=3.48 ps=24.58 pd=24.58
 
 * tail
@@ -36,8 +36,8 @@ XINN int_n INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=2 as=9.28 ad=9
 * integration capacitance
 * MIM capacitors set the integration charge, and with it the noise. They return to VDD, so that
 * apart from the steady bias current only the tail charge shows in the VSS pin. A supply dip
-* reaches both the same way, and with the decoupler on VSS a 20 mV dip during integration moved
-* the decision at ss_cold by 0.024 ns with them on VDD and 0.023 ns on VSS, so they stay.
+* reaches both alike: with the decoupler on VSS, a 20 mV dip during integration moved the
+* decision at ss_cold by 0.02 ns with them on VDD or on VSS (schematic, comparator_dip).
 XCAPP int_p VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCAPN int_n VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 

@@ -84,7 +84,7 @@ In one whole CI run the agreement bench's converter at ff_hot stopped after one 
 In a clone under a folder with capitals in its name, every corner of the agreement bench failed with "0 codes in the converter's log". ngspice lower-cases the deck it reads, sim_args of the d_cosim model too, so the controller's image was looked for at a path that does not exist, and the converter ran with no controller (the bench failed loud on the missing codes). The decks that the model's block runs write now reach the image through a lower-case link in their run folder, as signoff does for its own decks.
 
 ## Boot capacitor to switch gate at 2.09 V at turn-off
-At ff_hot with VIN at 1.2 V, the gate pull-down took GATE to VSS while BOOT still sat at VIN above its charge, because the bottom plate was grounded three gate delays after SAMPLE fell. BOOT to GATE, across XMPC's gate and XMPG's channel, peaked at 2.09 V for 0.1 ns at every turn-off. The bottom plate's pull-down now takes its gate from a NAND of SAMPLE and the delayed release, so it is grounded in the same gate delay as the gate pull-down starts, and its device is 8 um wide. BOOT to GATE now stays at 1.99 V or less at ff_hot, reached at the turn-on edge.
+At ff_hot with VIN at 1.2 V, the gate pull-down took GATE to VSS while BOOT still sat at VIN above its charge, because the bottom plate was grounded three gate delays after SAMPLE fell. BOOT to GATE, across XMPC's gate and XMPG's channel, peaked at 2.09 V for 0.1 ns at every turn-off. The bottom plate's pull-down now takes its gate from a NAND of SAMPLE and the delayed release, so it is grounded in the same gate delay as the gate pull-down starts, and its device is 8 um wide. At ff_hot BOOT to GATE now peaks at 1.98 V at turn-off, and at 2.00 V at the turn-on edge, where it is the overshoot described below.
 
 ## Gate pull-down cascode at 2.12 V at ss_cold
 The stress figure of bootstrap_hold showed the cascode XMNG at 2.12 V drain to source at ss_cold with VIN at 1.2 V. With 1.62 V on its gate and 1.2 V on its drain side, the cascode conducts weakly, so the lower device emptied PULL before GATE came down. The cascode is now an 8 um lvt device over a 2 um lower device, and the figure is 1.79 V there.

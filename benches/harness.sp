@@ -1,6 +1,6 @@
 * Converter harness: ramped supplies, clock, reset, the controller in d_cosim, its bridges
 * and buffers on the logic supply, and the core. The including deck sets tramp, trst and the
-* inputs vinp_src and vinn_src.
+* inputs vinp_src and vinn_src, and joins the supply vdd to the core's vdd_core.
 
 * supplies, the logic supply apart so that the controller stays out of the power figure
 VDD vdd 0 pwl(0 0 {tramp} {vdd})
@@ -54,4 +54,4 @@ XBUFCTRLN1 ctrln1_a vss vss vddl vddl ctrln1 sky130_fd_sc_hd__buf_2
 XBUFCTRLN0 ctrln0_a vss vss vddl vddl ctrln0 sky130_fd_sc_hd__buf_2
 
 * the core
-XCORE vdd vss vref vinp vinn clk sample ctrlp10 ctrlp9 ctrlp8 ctrlp7 ctrlp6 ctrlp5 ctrlp4 ctrlp3 ctrlp2 ctrlp1 ctrlp0 ctrln10 ctrln9 ctrln8 ctrln7 ctrln6 ctrln5 ctrln4 ctrln3 ctrln2 ctrln1 ctrln0 comp sar_core
+XCORE vdd_core vss vref vinp vinn clk sample ctrlp10 ctrlp9 ctrlp8 ctrlp7 ctrlp6 ctrlp5 ctrlp4 ctrlp3 ctrlp2 ctrlp1 ctrlp0 ctrln10 ctrln9 ctrln8 ctrln7 ctrln6 ctrln5 ctrln4 ctrln3 ctrln2 ctrln1 ctrln0 comp sar_core

@@ -94,3 +94,15 @@ With a metal4 strap in every gap between columns, each strap coupled to the meta
 
 ## Small weights settled slowly once the plates were drawn
 The twelve tracks under a column first ran on metal2 alone, 0.21 um apart, and the neighbouring weights' tracks added up to 110 fF from PLATE5 to PLATE6 and 82 fF to PLATE4. PLATE5 then carried 260 fF of wiring beside its 28 units, and the CTRL5 step settled to 0.21 LSB at ss_cold against 0.25. Neighbouring tracks now alternate between metal1 and metal2, which leaves 236 fF on PLATE5 and 0.14 LSB at ss_cold. The metal1 tracks pass under the capm edges. The KLayout deck that signoff runs (sky130A_mr.drc) has no capm.10 rule, and its DRC and Magic's pass.
+
+## Boot capacitor to switch gate at 2.09 V at turn-off
+At ff_hot with VIN at 1.2 V, the gate pull-down took GATE to VSS while BOOT still sat at VIN above its charge, because the bottom plate was grounded three gate delays after SAMPLE fell. BOOT to GATE, across XMPC's gate and XMPG's channel, peaked at 2.09 V for 0.1 ns at every turn-off. The bottom plate's pull-down now takes its gate from a NAND of SAMPLE and the delayed release, so it is grounded in the same gate delay as the gate pull-down starts, and its device is 8 um wide. At ff_hot BOOT to GATE now peaks at 1.98 V at turn-off, and at 2.00 V at the turn-on edge, where it is the overshoot described below.
+
+## Gate pull-down cascode at 2.12 V at ss_cold
+The stress figure of bootstrap_hold showed the cascode XMNG at 2.12 V drain to source at ss_cold with VIN at 1.2 V. With 1.62 V on its gate and 1.2 V on its drain side, the cascode conducts weakly, so the lower device emptied PULL before GATE came down. The cascode is now an 8 um lvt device over a 2 um lower device, and the figure is 1.79 V there.
+
+## Switch stress row over 1.98 V at ff_hot
+bootstrap_stress read 2.07 V at ff_hot, where the supply itself is 1.98 V, with RELEASE lifted to 2.03 V by its wiring beside SAMPLE. SAMPLE now runs on the outer bottom track and the figure is 2.03 V. What is left is the overshoot of switching nodes past their rail at the edge of their input, through gate-drain capacitance: RELEASE and SAMPLE_N reach 2.02 V, HOLD 2.00 V, DELAY dips to -0.04 V, and the bench's own kit buffer takes the SAMPLE pin to 1.996 V. A node that switches always overshoots a little, so the row cannot be met at the corner whose supply equals its limit. It stands in signoff/pending.
+
+## Supply dips reached the comparator's tail bias
+The tail-bias decoupler was a PMOS returned to VDD, so tail_bias followed VDD. A 20 mV, 20 ns VDD dip in precharge moved the next 1 mV decision at ss_cold by 0.39 ns and left 1.4 mV on tail_bias at the clock edge, and the same dip during integration moved the decision by 3.6 ns. The decoupler is now an NMOS of the same size returned to VSS, and the shifts are 0.10 and 0.07 ns with 0.28 mV left on tail_bias.

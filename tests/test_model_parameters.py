@@ -61,8 +61,8 @@ def test_parameters_follow_the_netlist_and_the_measured_attenuation(tmp_path):
     assert report["weight_disagreements"] == 0
     assert report["alpha_p"] == pytest.approx(0.98)
     assert report["unit_capacitance_ff"] == pytest.approx(14.045, rel=1e-3)
-    # 250 fF of routing in sar_core, 20 fF on the switch, 5 fF on the comparator
-    assert report["top_plate_elements_ff"] == pytest.approx(275.0)
+    # 20 fF of estimated wiring in sar_core, 20 fF on the switch, 5 fF on the comparator
+    assert report["top_plate_elements_ff"] == pytest.approx(45.0)
     assert parameters.p.total_capacitance == pytest.approx(14.045e-15 * 1024 / 0.98, rel=1e-3)
     assert parameters.p.held_error[0] == pytest.approx(0.001, abs=1e-9)
 
@@ -99,7 +99,7 @@ def test_measured_weights_take_the_place_of_unit_counts(tmp_path):
 def test_plain_capacitance_to_the_plates_belongs_to_the_array(tmp_path):
     text = (ROOT / "cells/sar_cdac.spice").read_text().replace("\n.ends", "\nCF10 TOP PLATE10 10.24f\n.ends")
     parameters, report, tables = model_parameters.build(settings(tmp_path, text), measured())
-    assert report["top_plate_elements_ff"] == pytest.approx(275.0)
+    assert report["top_plate_elements_ff"] == pytest.approx(45.0)
     assert report["mean_unit_ff"] == pytest.approx(report["unit_capacitance_ff"] + 0.01)
     assert parameters.p.total_capacitance == pytest.approx(report["mean_unit_ff"] * 1e-15 * 1024 / 0.98)
     assert report["top_coupling_ff"] == 0.0

@@ -195,3 +195,45 @@ arrays, the drawn core, the self-timed mode and the controller's power was read.
        falling edge) against the same phase eight clocks (1 us) later.
      - Row ``cdac_settle`` of the drawn array's configuration at every corner;
        tests/test_cdac_step_post.py.
+   * - R23
+     - At ff_hot with VIN at 1.2 V, BOOT to GATE peaked at 2.09 V for 0.1 ns at each turn-off,
+       and XMNX's drain-source reached 2.00 V at turn-on.
+     - low
+     - The boot capacitor's bottom plate is grounded by a NAND of SAMPLE and the delayed
+       release, in the same gate delay as the gate pull-down starts; the gate cascode is an
+       8 um lvt device. BOOT to GATE now peaks at 1.98 V. The rest is the overshoot of
+       switching nodes past their rail at their input's edge (2.03 V at ff_hot), stated in the
+       datasheet's caveats.
+     - bootstrap_hold prints the largest voltage across any two terminals of the switch's
+       devices; row ``bootstrap_stress`` (at most 1.98 V), open at ff_hot in signoff/pending.
+   * - R24
+     - The comparator's tail-bias decoupler and integrating MIMs returned to the VDD of 24 kit
+       buffers, and every bench drove VDD ideally; a 20 mV, 20 ns dip moved the next decision
+       at ss_cold by 0.42 ns and left 1.5 mV on tail_bias.
+     - low
+     - The decoupler is an NMOS returned to VSS. The MIMs stay on VDD, because a dip moved the
+       decision by 0.02 ns with them on either rail and the noise bench reads the integration
+       charge from the VSS pin.
+     - benches/comparator_dip.sp (outside CI); ``make supply`` converts through 1 nH and 1.1 ohm
+       of bond wire and grid beside an ideal supply (doc/supply.md).
+   * - R26
+     - A CTRL line falls when its weight rises, so a coupling C_c from TOP to it shrinks that
+       weight by (VDD/VREF) C_c, 0.142 unit per fF at ff_hot; unit counts never see it.
+     - serious
+     - The array keeps every switching net out of TOP's halo (CTRL inputs and drivers below the
+       array, TOP leaving at the top). The model measures every weight of both arrays on the
+       core with the comparator in reset and converts with the measured weights; the unit
+       counts are printed beside them.
+     - Rows ``model_top_coupling`` (at most 0.2 fF from TOP to a net other than the plates,
+       VSS and VREF) and ``model_weights_dnl``.
+   * - R27
+     - With every weight within 0.25 unit, errors add at a code edge, so a limit per weight does
+       not bound DNL; Magic also counts about 0.9 fF of metal4 over each unit's own plate
+       beside the device.
+     - serious
+     - Every unit carries the same metal4 and via3, the unit is the array's extracted total over
+       its 1024 units, and the extraction of one unit was read before the array was drawn. A
+       metal4 strap in every other column gap with a VSS band under it keeps the tracks' share
+       of the coupling small.
+     - Row ``model_weights_dnl`` (at most 0.3 LSB) at every corner; fault
+       ``cdac_every_gap_strapped``; tests/test_cdac_layout.py.

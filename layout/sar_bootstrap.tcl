@@ -8,12 +8,8 @@ proc um {value} {
     return [format %.3fum [grid $value]]
 }
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc via1 {x y} {
+# Via1 with its metal1 pad only, for the places where a metal2 wire is drawn over it
+proc via1_low {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
@@ -196,7 +192,7 @@ set strips [dict get $switch strips]
 set middle [dict get $switch stripmid]
 lappend pins [list top $vin_net [lindex $strips 0] [expr {[dict get $switch striptop] - 0.1}]]
 for {set i 0} {$i < [llength $strips]} {incr i 2} {
-    via1 [lindex $strips $i] $middle
+    via1_low [lindex $strips $i] $middle
 }
 rect metal2 [expr {[lindex $strips 0] - 0.16}] [expr {$middle - 0.13}] \
     [expr {[lindex $strips end] + 0.16}] [expr {$middle + 0.13}]
@@ -214,8 +210,8 @@ foreach pin $pins {
         set ytop [dict get $track top $net]
         set ybottom [dict get $track bottom $net]
         wire1 $px [expr {$ybottom - 0.16}] [expr {$ytop + 0.16}] 0.26
-        via1 $px $ytop
-        via1 $px $ybottom
+        via1_low $px $ytop
+        via1_low $px $ybottom
         dict lappend spans top,$net $px
         dict lappend spans bottom,$net $px
         continue
@@ -226,7 +222,7 @@ foreach pin $pins {
     } else {
         wire1 $px $py [expr {$ty - 0.16}]
     }
-    via1 $px $ty
+    via1_low $px $ty
     dict lappend spans $side,$net $px
 }
 

@@ -3,21 +3,6 @@
 source layout/common.tcl
 read_schematic cells/sar_cdac.spice
 
-proc rect {layer x1 y1 x2 y2} {
-    set xa [grid [expr {min($x1, $x2)}]]
-    set xb [grid [expr {max($x1, $x2)}]]
-    set ya [grid [expr {min($y1, $y2)}]]
-    set yb [grid [expr {max($y1, $y2)}]]
-    box ${xa}um ${ya}um ${xb}um ${yb}um
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
 # Via2 onto a 0.14 um track: the metal2 pad grows in y only, so that tracks fit on a 0.35 um pitch.
 proc via2 {x y} {
     rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]

@@ -4,15 +4,6 @@
 source layout/common.tcl
 read_schematic cells/sar_comparator.spice
 
-proc rect {layer x1 y1 x2 y2} {
-    set xa [grid [expr {min($x1, $x2)}]]
-    set xb [grid [expr {max($x1, $x2)}]]
-    set ya [grid [expr {min($y1, $y2)}]]
-    set yb [grid [expr {max($y1, $y2)}]]
-    box ${xa}um ${ya}um ${xb}um ${yb}um
-    paint $layer
-}
-
 # A wire from (x1, y1) to (x2, y2), straight in x or in y
 proc wire {layer x1 y1 x2 y2 {width 0.23}} {
     set half [expr {$width / 2.0}]
@@ -23,12 +14,6 @@ proc wire {layer x1 y1 x2 y2 {width 0.23}} {
     } else {
         error "sar_comparator.tcl: wire $x1 $y1 to $x2 $y2 is not straight"
     }
-}
-
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 proc via2 {x y} {

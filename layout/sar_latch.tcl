@@ -28,11 +28,6 @@ proc max {a b} {
     return [expr {$a > $b ? $a : $b}]
 }
 
-proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
 # Shapes of the set half, with their mirror images for the reset half
 proc pair {layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2

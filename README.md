@@ -159,16 +159,24 @@ Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. `SIGNOFF OPEN`
 that failed stands in `signoff/pending`.
 
 ```
-make converter   # installs the Python packages, builds the controller, converts at typical
+make converter   # installs the Python packages, builds the controller and the layouts, converts at typical
 make layout      # draws the comparator, latch, switch and array into build/layout/
 make test        # the tests, then signoff run on every configuration in signoff/, all at once
 make crossings   # outside CI: each block's shortest bench at the crossings (doc/crossings.md)
 make mismatch    # outside CI: the converter at tt over 8 mismatch seeds (doc/mismatch.md)
+make supply      # outside CI: the converter through a bond wire and grid beside an ideal supply (doc/supply.md)
 make logic       # the controller's self-checking bench and reset test in Icarus
 make flow        # the controller through OpenROAD, timed at the slow and fast corners
+make layout-png  # the layout pictures in doc/layout from the built GDS
 make datasheet   # after make test: the datasheet's plots and its table of rows
 ```
 
-`make converter` prints the seven codes of the converter bench (a start-up conversion and six DC
-inputs) with their errors against the endpoint line. While designing, one bench runs at one
+Every command works from a fresh clone and builds what it needs, except `make datasheet`, which
+reads the main configuration's run folder (build/signoff/sar_adc) that `make test` leaves.
+`make logic` needs only Icarus, `make flow` only OpenROAD-flow-scripts under FLOW_HOME, and the
+others the whole tool set above. CI runs `make converter` on a fresh clone of its checkout beside
+`make test`.
+
+`make converter` prints the converter bench's figures at tt, among them the seven codes (a start-up
+conversion and six DC inputs), and its rows. While designing, one bench runs at one
 corner with `signoff sim signoff/sar_adc.toml BENCH --corner tt`.

@@ -32,75 +32,99 @@ Full scale is ±1.2 V differential (1 LSB = 2.34 mV) around a 0.6 V common mode,
 The full datasheet, with every row at every corner, the ports and timing, the offset and gain
 spread, the power split, the areas and the plots, is [doc/datasheet.md](doc/datasheet.md).
 
-The comparator, the SR latch and the bootstrapped switch are drawn, and every bench simulates
-their extracted netlists (capacitance only). The arrays stay schematic, with 0.25 pF of
-estimated routing on each top plate, and the kit's buffers and clock gate are simulated from the
-kit's own layouts, extracted. signoff labels a row "met on the schematic" whenever its bench holds
-an undrawn cell, which for the converter, tone, sampler, step, model and agreement benches is
-always the arrays. The figures below come from one whole run of `.ci/run` on a clean clone of
-revision 078b2cc (every configuration's sign-off at once, 717 s wall and 73 CPU minutes on 8
-cores). The converter and the tone run on transistors with the controller in ngspice's d_cosim on
-Icarus. The model takes its parameters from block runs of the same netlists at the same corner.
-Corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C), ss_hot (1.62 V, 125 °C) and ff_hot
-(1.98 V, 125 °C).
+The comparator, the SR latch, the bootstrapped switch and both arrays are drawn, and every bench
+simulates their extracted netlists (capacitance only). The kit's buffers and clock gate are
+simulated from the kit's own layouts, extracted. The core itself is not drawn yet: sar_core is a
+netlist that joins the extracted cells, and the wiring from each array's TOP exit to its switch and
+the comparator is an estimate of 20 fF a side. signoff therefore labels the converter, tone,
+sampler, model and agreement rows extracted, although that wiring is still estimated. The figures
+below come from one whole run of `.ci/run` on a clean clone of revision 6ee14e3 (every
+configuration's sign-off at once, 1181 s wall and 114 CPU minutes on 8 cores). The converter and the
+tone run on transistors with the controller in ngspice's d_cosim on Icarus. The model takes its
+parameters from block runs of the same netlists at the same corner. Corners are tt (1.8 V, 27 °C),
+ss_cold (1.62 V, -40 °C), ss_hot (1.62 V, 125 °C) and ff_hot (1.98 V, 125 °C).
 
 | Row (limit) | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| dc_codes, worst of six DC inputs after endpoint fit (≤ 2 LSB) | transistors | 0.40 | 0.60 | 0.60 | 0.40 |
-| startup, first conversion after power-up (≤ 2 LSB) | transistors | 0.45 | 0.29 | 0.29 | 0.60 |
-| Gain error, untrimmed (%) | transistors | +2.08 | +1.67 | +1.67 | +2.49 |
-| tone_tt, worst error against the fitted sine (≤ 2 LSB) | transistors | 0.49 | | | |
-| power_tt, VDD and VREF at 500 kS/s (≤ 150 µW, stretch 80) | transistors | 14.4 µW | | | |
-| sampler_sfdr at 238.3 kHz, -1 dBFS (≥ 66 dB) | transistors | 106.6 | 105.7 | 108.3 | 96.1 |
+| dc_codes, worst of six DC inputs after endpoint fit (≤ 2 LSB) | extracted cells, core wiring estimated | 0.40 | 0.40 | 0.40 | 0.60 |
+| startup, first conversion after power-up (≤ 2 LSB) | extracted cells, core wiring estimated | 0.13 | 0.71 | 0.71 | 0.45 |
+| Gain error, untrimmed (%) | extracted cells, core wiring estimated | +1.87 | +1.46 | +1.46 | +2.08 |
+| range_margin, ±95% codes from the ends (≥ 12 LSB) | extracted cells, core wiring estimated | 16 | 18 | 18 | 15 |
+| vtop_min, lowest top plate after reset (≥ -0.1 V) | extracted cells, core wiring estimated | 0.021 | 0.001 | 0.022 | 0.018 |
+| tone_tt, worst error against the fitted sine (≤ 2 LSB) | extracted cells, core wiring estimated | 0.43 | | | |
+| power_tt, VDD and VREF at 500 kS/s (≤ 150 µW, stretch 80) | extracted cells, core wiring estimated | 17.3 µW | | | |
+| sampler_sfdr at 238.3 kHz, -1 dBFS (≥ 66 dB) | extracted cells, core wiring estimated | 103.9 | 108.7 | 105.9 | 93.3 |
 | comparator_noise, worse CM (≤ 0.5 mV) | extracted, .noise estimate | | | 0.165 | 0.191 |
 | comparator_offset, sigma of 40 seeds (≤ 5 mV) | extracted | 2.67 mV | | | |
-| model_sndr, mean of 40 seeds (≥ 58 dB, stretch 60) | model | 60.92 | 61.01 | 60.79 | 60.89 |
-| model_dnl, worst of 40 seeds (≤ 0.7 LSB) | model | 0.22 | 0.19 | 0.20 | 0.27 |
+| model_sndr, mean of 40 seeds (≥ 58 dB, stretch 60) | model | 60.76 | 60.95 | 60.78 | 60.24 |
+| model_dnl, worst of 40 seeds (≤ 0.7 LSB) | model | 0.26 | 0.22 | 0.23 | 0.33 |
 | model_missing_codes, sum of 40 seeds (0) | model | 0 | 0 | 0 | 0 |
-| model_agreement, six DC codes (≤ 2 LSB) | model and transistors | 0 | 1 | 0 | 1 |
+| model_weights_dnl, measured weights alone (≤ 0.3 LSB) | model | 0.069 | 0.060 | 0.057 | 0.077 |
+| model_alpha_match, α_p against α_n (≤ 0.1%) | model | 0.0032 | 0.0027 | 0.0023 | 0.0027 |
+| model_top_coupling, TOP to a foreign net (≤ 0.2 fF) | extracted array | 0 | 0 | 0 | 0 |
+| model_agreement, six DC codes (≤ 2 LSB) | model and extracted cells | 0 | 0 | 0 | 0 |
 | logic_bench failures (0), logic_codes (≥ 1024), logic_reset (0) | RTL in Icarus | 0, 1024, 0 | | | |
 | flow_routed (0), flow_setup and flow_hold slack (≥ 0 ns) | routed netlist | 0, 2.38, 0.14 | | | |
 | Controller power at 8 MHz, reported | routed netlist | 56 µW | | | |
 
-The power splits into 8.9 µW from VDD and 5.5 µW from VREF. The gain error is positive because
-the DAC steps are scaled by the top-plate attenuation α = C_array/(C_array + C_par) while the
-input is not. The model measures α electrically on the top plate (0.976 to 0.983) and prints the
-sum of the netlist's capacitors beside it as a cross-check (about 41 fF of device capacitance per
-top plate is not in that sum). It also measures every weight of both arrays on its top plate,
-one weight at a time from one held input with the comparator in reset, and converts with those
-weights in place of the unit counts read from the netlist, which stay as the cross-check. A
-coupling from TOP to a switching wire shrinks the weight that switches with it, and only the
-measurement sees that. The comparator's project rows (decision time, nominal offsets,
-int_p/int_n balance) and the array's settling row are in the datasheet.
+The power splits into 9.3 µW from VDD and 7.9 µW from VREF. VREF charges the plates' wiring as
+well as the units, which is why it rose from 5.5 µW with the schematic arrays. The gain error is
+positive because the DAC steps are scaled by the top-plate attenuation α = C_array/(C_array + C_par)
+while the input is not. The model measures α electrically on the top plate (0.979 to 0.985) and
+prints the sum of the netlist's capacitors beside it as a cross-check.
+
+The model also measures every weight of both arrays on its top plate, one weight at a time from one
+held input with the comparator in reset, and converts with those weights in place of the unit
+counts read from the netlist, which stay as the cross-check. A coupling from TOP to a switching
+wire shrinks the weight that switches with it, and only the measurement sees that. At tt, on the
+extracted arrays (the model bench of the run above, both sides within 0.003 unit of each other):
+
+| Weight (units) | 423 | 256 | 148 | 84 | 48 | 28 | 16 | 9 | 5 | 3 | 2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Measured, P side | 422.850 | 256.032 | 147.989 | 84.014 | 48.016 | 28.027 | 16.019 | 9.022 | 5.013 | 3.012 | 2.006 |
+
+The MSB reads 0.15 unit low. It holds every unit beside the dummy ring, and a unit there
+extracted with about 0.01 to 0.02 fF less of the TOP mesh beside it than one inside (the unit-cell
+extractions made while the array was drawn), which accounts for about 0.1 unit. The measured weights alone give 0.057 to 0.077 LSB of DNL. The
+comparator's project rows (decision time, nominal offsets, int_p/int_n balance) are in the
+datasheet.
 
 The drawn cells have their own configurations (kind analog), each with DRC in the kit's KLayout
-deck and in Magic, LVS and the cell's own rows at the four corners:
+deck and in Magic, LVS and the cell's own rows at the four corners (same run):
 
 | Cell | Area (µm²) | Row (limit) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| sar_comparator | 1186 | comparator_decision (≤ 30 ns) | 15.7 | 25.6 | 24.4 | 11.6 |
+| sar_comparator | 1183 | comparator_decision (≤ 30 ns) | 15.8 | 26.6 | 24.6 | 11.5 |
 | | | comparator_noise (≤ 0.5 mV) | | | 0.165 | 0.191 |
 | sar_latch | 15.1 | latch_delay (≤ 2 ns) | 0.21 | 0.33 | 0.29 | 0.16 |
 | | | latch_hold (≤ 50 mV) | 20.7 | 27.6 | 22.6 | 23.4 |
-| sar_bootstrap (one side) | 1313 | bootstrap_ron (≤ 150 Ω) | 50.7 | 56.8 | 85.9 | 57.2 |
-| | | bootstrap_droop (≤ 0.5 LSB) | 0.0004 | 0.0021 | 0.0128 | 0.0154 |
-| sar_cdac (one side) | 29605 | cdac_settle (≤ 0.25 LSB) | 0.037 | 0.140 | 0.115 | 0.064 |
+| sar_bootstrap (one side) | 1441 | bootstrap_ron (≤ 150 Ω) | 52.1 | 59.1 | 88.5 | 58.3 |
+| | | bootstrap_droop (≤ 0.5 LSB) | 0 | 0.0004 | 0.0124 | 0.0154 |
+| | | bootstrap_stress (≤ 1.98 V) | 1.86 | 1.80 | 1.76 | 2.03, open |
+| sar_cdac (one side) | 29605 | cdac_settle (≤ 0.25 LSB) | 0.0067 | 0.042 | 0.030 | 0.0059 |
 
-Four planted faults run in every sign-off of the main configuration, each on a patched copy.
+bootstrap_stress is the one open row (signoff/pending): at ff_hot the supply itself is 1.98 V, and
+switching nodes overshoot their rail by a few tens of millivolts at their input's edge, so
+sar_bootstrap's sign-off ends OPEN. The others end PASS.
+
+Five planted faults run in every sign-off of the main configuration, each on a patched copy.
 comparator_narrow_pair enters the input pair 3.2 µm wide instead of 32 µm and is caught by
 comparator_decision with the layout rebuilt; comparator_no_dummies leaves the pair's dummy
 fingers out of the layout script and is caught by the test of the drawn pair;
-cdac_weight_short enters the array's 148 weight with m=147 and is caught by model_dnl (the
-model, which measures the netlist's weights, finds about 4 missing codes a seed); and
-ctrl_weight_swapped types the controller's 84 weight as 48 and is caught by the controller's
-bench.
+core_ctrl_crossed crosses the P array's CTRL6 and CTRL5 inputs in the core's netlist and is caught
+by model_dnl, because the model measures each weight through the core's CTRL inputs;
+cdac_every_gap_strapped draws the array's TOP straps in every column gap instead of every other
+one, which keeps LVS clean but makes each weight's coupling follow its track length, and is caught
+by model_weights_dnl with the layout rebuilt; and ctrl_weight_swapped types the controller's 84
+weight as 48 and is caught by the controller's bench.
 
-Every block's shortest bench also holds its rows at the four crossings of process, supply,
-temperature and passives (doc/crossings.md, from `make crossings`). Over 8 mismatch seeds at tt
-the converter's untrimmed offset has a standard deviation of 0.89 LSB (mean -0.25 LSB), in line
-with the comparator's 2.67 mV offset sigma, and the gain error stays at +2.076% because the
-arrays' mismatch moves the ±95% codes by less than a code (doc/mismatch.md, from `make
-mismatch`, on the netlists of revision 078b2cc).
+Every block's shortest bench also held its rows at the four crossings of process, supply,
+temperature and passives on revision 078b2cc, with the arrays schematic (doc/crossings.md, from
+`make crossings`). Over 8 mismatch seeds at tt on that revision the converter's untrimmed offset had
+a standard deviation of 0.89 LSB (mean -0.25 LSB), in line with the comparator's 2.67 mV offset
+sigma (doc/mismatch.md, from `make mismatch`). Neither record has been rerun on the drawn arrays.
+The converter through a bond wire and an on-chip grid (1 nH and 1.1 Ω, `make supply`,
+doc/supply.md, on the drawn arrays) gives the same seven codes as with an ideal supply.
 
 ## Layout
 
@@ -120,8 +144,10 @@ order, so the small weights sit in the middle and every centroid lies within 0.7
 centre. It writes the pattern to build/layout/sar_cdac_pattern.txt. Every unit has its own metal3
 plate, which drops by via2 to its weight's track under the column, and the tracks run down to
 one metal3 bus a weight and the row of eleven drivers below. TOP is a metal4 mesh, a strap along
-every row and one in every other gap between columns, and leaves in the middle of the top edge.
-Magic extracts each unit as a 2.5 × 2.5 µm device with about 0.9 fF of wiring to its own plate
+every row and one in every other gap between columns, each over a VSS band on metal2, and leaves
+in the middle of the top edge, so every CTRL wire and driver sits below the array, away from TOP,
+and metal5 stays free. Neighbouring tracks alternate between metal1 and metal2 to keep the plates'
+coupling to each other low. The array measures 166.6 × 177.7 µm. Magic extracts each unit as a 2.5 × 2.5 µm device with about 0.9 fF of wiring to its own plate
 beside it, so the unit is the array's extracted total over its 1024 units.
 tests/test_cdac_layout.py reads the closed ring, the 1024 units on TOP, each weight's unit count
 and each centroid from the GDS.

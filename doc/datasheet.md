@@ -7,10 +7,12 @@ bootstrapped switches and resolves it in twelve comparisons on sub-radix-2 integ
 needed, and a wrong decision at any of the first ten comparisons is corrected by the later ones. The
 IP is specified from 1.62 to 1.98 V and from -40 to 125 °C.
 
-The IP is delivered as SPICE subcircuits (cells/), three drawn cells (comparator, SR latch and
-bootstrapped switch, built by `make layout`) and the synthesisable controller rtl/sar_ctrl.sv. The two
-arrays are not drawn yet. Their figures below come from the schematic with 0.25 pF of estimated
-routing on each top plate.
+The IP is delivered as SPICE subcircuits (cells/), four drawn cells (comparator, SR latch,
+bootstrapped switch and capacitor array, built by `make layout`) and the synthesisable controller
+rtl/sar_ctrl.sv. The core that joins the drawn cells is not drawn yet. It is a netlist
+(cells/sar_core.spice), and the wiring from each array's TOP exit to its switch and the comparator
+is an estimate of 20 fF a side, so the converter rows below run on extracted cells with that wiring
+estimated.
 
 ## Ports
 
@@ -45,12 +47,13 @@ plates at VSS; two clocks after its release the first frame begins.
 ## Performance
 
 Every row of the specification and of the project at each corner, from one whole sign-off run
-(`make test` in `.ci/run` on a clean clone of revision 078b2cc; the table is rewritten by
+(`make test` in `.ci/run` on a clean clone of revision 6ee14e3; the table is rewritten by
 `make datasheet` from such a run). Corners: tt (1.8 V,
 27 °C), ss_cold (1.62 V, -40 °C), ss_hot (1.62 V, 125 °C) and ff_hot (1.98 V, 125 °C), with VREF =
-1.2 V and a 0.6 V common mode. "Transistors" means the drawn cells extracted (capacitance only), the
-kit's buffers extracted from the kit's layouts and the arrays as schematic; the controller runs in
-ngspice's d_cosim on Icarus. The model takes its parameters from block runs of the same netlists at
+1.2 V and a 0.6 V common mode. "Extracted cells, core wiring estimated" means the comparator, latch,
+switches and arrays extracted from their layouts (capacitance only), the kit's buffers extracted from
+the kit's layouts, and 20 fF of estimated wiring on each top plate between them; the controller runs
+in ngspice's d_cosim on Icarus. The model takes its parameters from block runs of the same netlists at
 the same corner. Comparator noise is a .noise estimate, because ngspice has no periodic noise
 analysis. The controller's bench and its flow know no corner, so their rows sit under tt, and the
 comparator's offset is the sigma of 40 mismatch seeds at tt.
@@ -59,21 +62,21 @@ comparator's offset is the sigma of 40 mismatch seeds at tt.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| dc_codes | ≤ 2 | LSB | 0.4 | 0.6 | 0.5999 | 0.3981 | transistors |
-| startup | ≤ 2 | LSB | 0.4473 | 0.2894 | 0.2893 | 0.6037 | transistors |
-| offset_error | reported | LSB | 0 | 0 | 0 | 0 | transistors |
-| gain_error | reported | % | 2.076 | 1.665 | 1.665 | 2.49 | transistors |
-| tone_tt | ≤ 2 | LSB | 0.4914 |  |  |  | transistors |
-| power_tt | ≤ 150 | uW | 14.43 |  |  |  | transistors |
-| power_stretch | ≤ 80 (stretch) | uW | 14.43 |  |  |  | transistors |
+| dc_codes | ≤ 2 | LSB | 0.4 | 0.4 | 0.3998 | 0.5983 | extracted cells, core wiring estimated |
+| startup | ≤ 2 | LSB | 0.1316 | 0.7105 | 0.7104 | 0.4459 | extracted cells, core wiring estimated |
+| offset_error | reported | LSB | 0 | 0 | 0 | -0.0002 | extracted cells, core wiring estimated |
+| gain_error | reported | % | 1.871 | 1.46 | 1.46 | 2.079 | extracted cells, core wiring estimated |
+| tone_tt | ≤ 2 | LSB | 0.4311 |  |  |  | extracted cells, core wiring estimated |
+| power_tt | ≤ 150 | uW | 17.3 |  |  |  | extracted cells, core wiring estimated |
+| power_stretch | ≤ 80 (stretch) | uW | 17.3 |  |  |  | extracted cells, core wiring estimated |
 | comparator_noise | ≤ 0.5 | mV rms |  |  | 0.1655 | 0.1914 | extracted, .noise estimate |
-| comparator_offset | ≤ 5 | mV | 2.67 (σ of 40) |  |  |  | extracted |
-| sampler_sfdr | ≥ 66 | dB | 106.6 | 105.7 | 108.3 | 96.05 | transistors |
-| model_sndr | ≥ 58 | dB | 60.92 | 61.01 | 60.79 | 60.89 | model |
-| model_sndr_stretch | ≥ 60 (stretch) | dB | 60.92 | 61.01 | 60.79 | 60.89 | model |
-| model_dnl | ≤ 0.7 | LSB | 0.222 | 0.188 | 0.1959 | 0.2748 | model |
+| comparator_offset | ≤ 5 | mV | 2.671 (σ of 40) |  |  |  | extracted |
+| sampler_sfdr | ≥ 66 | dB | 103.9 | 108.7 | 105.9 | 93.26 | extracted cells, core wiring estimated |
+| model_sndr | ≥ 58 | dB | 60.76 | 60.95 | 60.78 | 60.24 | model |
+| model_sndr_stretch | ≥ 60 (stretch) | dB | 60.76 | 60.95 | 60.78 | 60.24 | model |
+| model_dnl | ≤ 0.7 | LSB | 0.2622 | 0.2238 | 0.2256 | 0.3322 | model |
 | model_missing_codes | ≤ 0 | codes | 0 | 0 | 0 | 0 | model |
-| model_agreement | ≤ 2 | LSB | 0 | 1 | 0 | 1 | model and transistors |
+| model_agreement | ≤ 2 | LSB | 0 | 0 | 0 | 0 | model and extracted cells |
 | logic_bench | ≤ 0 | failures | 0 |  |  |  | RTL in Icarus |
 | logic_codes | ≥ 1024 | codes | 1024 |  |  |  | RTL in Icarus |
 | logic_reset | ≤ 0 | outputs | 0 |  |  |  | RTL in Icarus |
@@ -81,12 +84,16 @@ comparator's offset is the sigma of 40 mismatch seeds at tt.
 | flow_setup | ≥ 0 | ns | 2.376 |  |  |  | routed netlist |
 | flow_hold | ≥ 0 | ns | 0.1446 |  |  |  | routed netlist |
 | controller_power | reported | uW | 56.07 |  |  |  | routed netlist |
-| comparator_decision | ≤ 30 | ns | 15.74 | 25.59 | 24.42 | 11.56 | extracted |
-| cdac_settle | ≤ 0.25 | LSB | 0.03797 | 0.03797 | 0.06101 | 0.06869 | schematic array |
+| comparator_decision | ≤ 30 | ns | 15.83 | 26.56 | 24.57 | 11.53 | extracted |
+| range_margin | ≥ 12 | LSB | 16 | 18 | 18 | 15 | extracted cells, core wiring estimated |
+| vtop_min | ≥ -0.1 | V | 0.02052 | 0.0007246 | 0.02199 | 0.01766 | extracted cells, core wiring estimated |
 | comparator_balance_high | ±0.25 | mV | -0.009766 | 0.009766 | -0.009766 | 0.0293 | extracted |
 | comparator_balance_low | ±0.25 | mV | -0.009766 | 0.009766 | -0.009766 | 0.0293 | extracted |
 | comparator_int_match | ±0.25 | fF | -0.1114 | -0.1114 | -0.112 | -0.1119 | extracted |
 | model_weights | ≤ 0 | weights | 0 | 0 | 0 | 0 | model |
+| model_alpha_match | ≤ 0.1 | % | 0.003168 | 0.002666 | 0.002334 | 0.002694 | model |
+| model_weights_dnl | ≤ 0.3 | LSB | 0.06858 | 0.06048 | 0.05728 | 0.07678 | model |
+| model_top_coupling | ≤ 0.2 | fF | 0 | 0 | 0 | 0 | model |
 
 <!-- end of rows -->
 
@@ -96,57 +103,131 @@ Offset and gain error are not trimmed. The nominal converter is symmetric, so it
 within one code of zero and says nothing about a real part. Its spread comes from two sources.
 
 The comparator's offset dominates the offset error. Its sigma is 2.67 mV (1.14 LSB) over 40 fixed
-mismatch seeds of the extracted comparator at tt, and the converter itself, run over 8 mismatch seeds
-at tt (`make mismatch`, doc/mismatch.md), gives an offset of -0.25 LSB mean with a standard deviation
-of 0.89 LSB. The arrays add little. Over the model's 40 seeds of kit capacitor mismatch, the endpoint
-line through the transitions near ±95% gives an offset standard deviation of 0.022 to 0.024 LSB at the
-four corners.
+mismatch seeds of the extracted comparator at tt. The converter itself, run over 8 mismatch seeds at
+tt on revision 078b2cc, when the arrays were still schematic (`make mismatch`, doc/mismatch.md), gave
+an offset of -0.25 LSB mean with a standard deviation of 0.89 LSB. The arrays add little. Over the
+model's 40 seeds of kit capacitor mismatch on the measured weights of the drawn arrays, the endpoint
+line through the transitions near ±95% gives an offset standard deviation of 0.022 to 0.024 LSB at
+the four corners.
 
 The gain error is positive, because the DAC steps are scaled by the top-plate attenuation
-α = C_array/(C_array + C_par) while the input is not. Each top plate carries about 298 fF besides its
-array, of which 257 fF are capacitor elements in the netlists and the rest device capacitance, which
-the model's block run measures electrically. A full-scale input therefore reads slightly beyond full
-scale, and the ±95% inputs still sit 15 codes inside the range at tt.
+α = C_array/(C_array + C_par) while the input is not. Each top plate carries 276 to 279 fF besides
+its array (the model's block run, measured electrically). About 210 fF of that is the array's own
+TOP mesh to VSS, 20 fF is the estimated wiring to the switch and the comparator, and the rest is the
+switch and the comparator. A full-scale input therefore reads slightly beyond full scale, and the
+±95% inputs still sit 15 to 18 codes inside the range.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|
-| Gain error, nominal (%) | +2.08 | +1.67 | +1.67 | +2.49 | transistors, converter bench |
-| Gain error, mean of 40 seeds (%) | +2.05 | +1.72 | +1.72 | +2.46 | model |
+| Gain error, nominal (%) | +1.87 | +1.46 | +1.46 | +2.08 | extracted cells, converter bench |
+| Gain error, mean of 40 seeds (%) | +1.79 | +1.52 | +1.52 | +2.12 | model |
 | Gain error, standard deviation over 40 seeds (%) | 0.004 | 0.004 | 0.004 | 0.004 | model |
-| α measured on the top plate | 0.9797 | 0.9829 | 0.9829 | 0.9757 | model's block run |
+| α_p measured on the top plate | 0.98221 | 0.98491 | 0.98488 | 0.97896 | model's block run |
+| α_n measured on the top plate | 0.98214 | 0.98485 | 0.98485 | 0.97879 | model's block run |
+| α_p against α_n from the weights' total step (%) | 0.0032 | 0.0027 | 0.0023 | 0.0027 | model's weights run |
+| Top-plate parasitic (fF) | 277.6 | 278.1 | 278.6 | 275.9 | model's block run |
 
-Over the 8 transistor seeds at tt the gain error stays at +2.076%, because the arrays' mismatch moves
-the ±95% codes by much less than a code.
+All figures in this section come from the run named under Performance, except the 8-seed converter
+record.
+
+## Capacitor arrays
+
+Each array holds 32 × 32 units of 2.5 × 2.5 µm cap_mim_m3_1 on a 4.8 × 4.4 µm pitch inside a ring
+of 132 dummy units whose plates are both on VSS. The units of each weight are spread point
+symmetrically about the centre, the small weights in the middle. The map below is written by
+layout/sar_cdac.tcl (A is the 423-unit weight, 9 to 0 the weights of CTRL9 to CTRL0, u and d the unit
+weight and the dummy, # the ring); every weight's centroid lies within 0.71 pitch of the centre.
+
+```
+##################################
+#AAAAAAAAAAAAAAAAAAAAAAAAAAAAAAAA#
+#AAAAAAAAAAAAAAAAAAAAAAAAAAAAAAAA#
+#AAAAAAAAAAAAA999999AAAAAAAAAAAAA#
+#AAAAAAAAAA999999999999AAAAAAAAAA#
+#AAAAAAAAA999999999999999AAAAAAAA#
+#AAAAAAA999999998899999999AAAAAAA#
+#AAAAAA99999888888888899999AAAAAA#
+#AAAAA9999988888888888899999AAAAA#
+#AAAAA99998888877778888899999AAAA#
+#AAAA999988887777777778889999AAAA#
+#AAA99998887777666677778889999AAA#
+#AAA99988887766655666777888999AAA#
+#AAA99988877665554556677888999AAA#
+#AAA999888776554A34456677889999AA#
+#AA9999887766543223456677889999AA#
+#AA99998877665420d1345677888999AA#
+#AA9998887765431u02456677889999AA#
+#AA9999887766543123456677889999AA#
+#AA999988776654433455677888999AAA#
+#AAA99988877665545556677888999AAA#
+#AAA99988877766655666778888999AAA#
+#AAA99998887777666677778889999AAA#
+#AAAA999988877777777788889999AAAA#
+#AAAA99999888887777888889999AAAAA#
+#AAAAA9999988888888888899999AAAAA#
+#AAAAAA99999888888888899999AAAAAA#
+#AAAAAAA999999998899999999AAAAAAA#
+#AAAAAAAA999999999999999AAAAAAAAA#
+#AAAAAAAAAA999999999999AAAAAAAAAA#
+#AAAAAAAAAAAAA999999AAAAAAAAAAAAA#
+#AAAAAAAAAAAAAAAAAAAAAAAAAAAAAAAA#
+#AAAAAAAAAAAAAAAAAAAAAAAAAAAAAAAA#
+##################################
+```
+
+Magic extracts each unit as its 2.5 × 2.5 µm device plus about 0.9 fF of the TOP mesh to the unit's
+own plate, so a unit is 14.96 fF at tt. The model steps every CTRL of both arrays on the core with
+the comparator in reset and reads each weight from its step on TOP. At tt (the run named under
+Performance):
+
+| Weight (units) | 423 | 256 | 148 | 84 | 48 | 28 | 16 | 9 | 5 | 3 | 2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Measured, P side | 422.850 | 256.032 | 147.989 | 84.014 | 48.016 | 28.027 | 16.019 | 9.022 | 5.013 | 3.012 | 2.006 |
+| Measured, N side | 422.852 | 256.031 | 147.988 | 84.013 | 48.016 | 28.027 | 16.019 | 9.022 | 5.013 | 3.012 | 2.006 |
+
+At the other corners every weight lies within 0.03 unit of its tt value. The measured weights alone,
+with no mismatch, give a worst DNL of 0.069 LSB at tt and 0.057 to 0.077 LSB over the corners, and
+the netlist's reader finds no capacitance from TOP to any net other than the array's own plates, VSS
+and VREF. The array's settling at the comparison after a step, against its value 1 µs later with the
+comparator clocked, is 0.0067, 0.042, 0.030 and 0.0059 LSB at tt, ss_cold, ss_hot and ff_hot
+(sar_cdac's own configuration, same run).
 
 ## Power
 
-The supply and reference power at 500 kS/s, controller excluded, is 14.4 µW at tt from the tone bench
-on transistors: 8.9 µW from VDD (samplers, comparator, latch and the core's buffers) and 5.5 µW from
-VREF (array switching). The controller, routed in sky130_fd_sc_hd and run from its own logic supply,
-draws 56 µW at tt at 8 MHz from the routed netlist (the flow bench, with a switching activity of 0.5
-on comp).
+The supply and reference power at 500 kS/s, controller excluded, is 17.3 µW at tt from the tone bench
+on extracted cells: 9.3 µW from VDD (samplers, comparator, latch and the core's buffers) and 7.9 µW
+from VREF (the arrays' units and the wiring of their plates). The controller, routed in
+sky130_fd_sc_hd and run from its own logic supply, draws 56 µW at tt at 8 MHz from the routed netlist
+(the flow bench, with a switching activity of 0.5 on comp).
 
 ## Area
 
 | Cell | Area (µm²) | Notes |
 |---|---|---|
-| sar_comparator | 1186 | StrongARM with its clock inverter and integrating MIMs, ABBA input pair with dummies |
+| sar_comparator | 1183 | StrongARM with its clock inverter and integrating MIMs, ABBA input pair with dummies |
 | sar_latch | 15.1 | NAND SR latch |
-| sar_bootstrap | 1313 | One side; the converter has two |
-| sar_cdac | not drawn | 1024 units of 2.5 x 2.5 µm MIM per side, 12,800 µm² of MIM for both before spacing and drivers |
+| sar_bootstrap | 1441 | One side; the converter has two |
+| sar_cdac | 29605 | One side (166.6 × 177.7 µm) with its eleven drivers; the converter has two |
 | sar_ctrl | 7237 | Die of 85 x 85 µm with 3363 µm² of cells, routed in sky130_fd_sc_hd by the stock OpenROAD flow |
 
 ## Operating conditions and caveats
 
 - At VDD = 1.98 V the inverters, the comparator and the latch see 30 mV more than the 1.95 V that
   the kit states for its 1.8 V devices. The converter meets its rows at 1.98 V in simulation (ff_hot),
-  but the kit gives no lifetime figure for that supply. The bootstrapped switch keeps its own V_GS near
-  0.92 VDD.
+  but the kit gives no lifetime figure for that supply.
+- The bootstrapped switch's largest voltage across any two terminals of a device is 1.86 V at tt and
+  2.03 V at ff_hot (bulk terminals left out, since the switch's gate sits VIN + VDD above the common
+  p-well while it tracks). At ff_hot the excess over 1.98 V is the overshoot of switching nodes past
+  their rail for a fraction of a nanosecond at their input's edge; the kit buffer that drives SAMPLE
+  in the bench reaches 1.996 V by itself. The row stands open in signoff/pending.
 - The comparator's noise is an estimate from .noise in the integration phase, up to 1/(2 T_int),
   cross-checked against 2·U_T·sqrt(γ·n·q/Q_int) with the extracted integration charge.
-- The arrays are not drawn. Their mismatch is the kit's cap_mim_m3_1 model and their routing the
-  0.25 pF estimate per top plate. A drawn array with more than 0.3 pF on a top plate would cut the
-  range margin of the ±95% codes.
+- The core is not drawn. The top plates' wiring between the arrays, the switches and the comparator
+  is an estimate of 20 fF a side, and the arrays' own 210 fF of TOP mesh to VSS already takes most of
+  the 0.3 pF budget. A drawn core with more than about 40 fF of wiring on a top plate would take it
+  past that budget, which holds the ±95% codes at least 12 codes inside the range.
+- The crossings record (doc/crossings.md) and the 8-seed mismatch record are from revision 078b2cc,
+  with the arrays schematic.
 
 ## Plots
 
@@ -164,4 +245,6 @@ The plots are made by `make plots` (benches/datasheet_plots.py) from the same si
 |---|---|
 | ![sar_comparator](layout/sar_comparator.png) | ![sar_latch](layout/sar_latch.png) |
 
-![sar_bootstrap](layout/sar_bootstrap.png)
+| sar_bootstrap | sar_cdac |
+|---|---|
+| ![sar_bootstrap](layout/sar_bootstrap.png) | ![sar_cdac](layout/sar_cdac.png) |

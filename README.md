@@ -118,6 +118,12 @@ one, which keeps LVS clean but makes each weight's coupling follow its track len
 by model_weights_dnl with the layout rebuilt; and ctrl_weight_swapped types the controller's 84
 weight as 48 and is caught by the controller's bench.
 
+With the arrays extracted, each converter run in that CI run took 370 to 450 s of ngspice time a
+corner (170 s at tt on an idle machine), the agreement bench's converter the same, the tone at tt
+910 s (the critical path), the sampler about 170 s a corner, the model's block runs 110 to 160 s a
+corner and the five faults 239 s together. The whole run stays under the 200 CPU minutes that CI
+allows on a 2-core machine.
+
 Every block's shortest bench also held its rows at the four crossings of process, supply,
 temperature and passives on revision 078b2cc, with the arrays schematic (doc/crossings.md, from
 `make crossings`). Over 8 mismatch seeds at tt on that revision the converter's untrimmed offset had

@@ -121,8 +121,8 @@ weight as 48 and is caught by the controller's bench.
 With the arrays extracted, each converter run in that CI run took 370 to 450 s of ngspice time a
 corner (170 s at tt on an idle machine), the agreement bench's converter the same, the tone at tt
 910 s (the critical path), the sampler about 170 s a corner, the model's block runs 110 to 160 s a
-corner and the five faults 239 s together. The whole run stays under the 200 CPU minutes that CI
-allows on a 2-core machine.
+corner and the five faults 239 s together. Its 114 CPU minutes stay under the 200 that fit CI's 120
+minutes on a 2-core machine.
 
 Every block's shortest bench also held its rows at the four crossings of process, supply,
 temperature and passives on revision 078b2cc, with the arrays schematic (doc/crossings.md, from

@@ -119,7 +119,7 @@ by model_weights_dnl with the layout rebuilt; and ctrl_weight_swapped types the 
 weight as 48 and is caught by the controller's bench.
 
 With the arrays extracted, each converter run in that CI run took 370 to 450 s of ngspice time a
-corner (170 s in a `signoff sim` run at tt on revision 1a32ed5 with the machine otherwise idle), the agreement bench's converter the same, the tone at tt
+corner (170 s in a `signoff sim` run at tt on revision 1a32ed5 under a lighter load), the agreement bench's converter the same, the tone at tt
 910 s (the critical path), the sampler about 170 s a corner, the model's block runs 110 to 160 s a
 corner and the five faults 239 s together. Its 114 CPU minutes stay under the 200 that fit CI's 120
 minutes on a 2-core machine.

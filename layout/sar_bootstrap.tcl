@@ -24,12 +24,31 @@ proc wire1 {x y1 y2 {width 0.23}} {
     rect metal1 [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
 
-proc port_label {name x y {port 1}} {
+# Two via2 side by side at their least pitch, on one metal2 pad
+proc via2_pair {x y} {
+    via2 $x $y
+    via2 [expr {$x + 0.4}] $y
+    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.59}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Smallest square metal3 landing that meets the 0.24 um2 minimum area (met3.6)
+proc pad3 {x y} {
+    rect metal3 [expr {$x - 0.245}] [expr {$y - 0.245}] [expr {$x + 0.245}] [expr {$y + 0.245}]
+}
+
+proc port_pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+proc probe_label {name x y} {
     rect metal1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $name c metal1
-    if {$port} {
-        port make
-    }
 }
 
 cellname rename (UNNAMED) sar_bootstrap
@@ -279,20 +298,63 @@ set a [dict get $dev XMPC]
 set b [dict get $dev XMPG]
 rect nwell [dict get $a right] 0 [dict get $b left] [expr {min([dict get $a top], [dict get $b top])}]
 
-# ports in schematic order, then the probed gate
-set vdd_x [lindex [lsearch -index 0 -inline $risers VDD] 1]
-port_label VDD $vdd_x [expr {[dict get $track top VDD] - 0.6}]
-set inverter [dict get $dev XMNI]
-port_label VSS [dict get $inverter ringx] [expr {[dict get $track top VSS] - 0.6}]
-set inverter [dict get $dev XMPI]
-set pad [lindex [dict get $inverter gates] 0]
-port_label SAMPLE [lindex $pad 0] [expr {[lindex $pad 1] - 0.25}]
-port_label VIN [lindex $strips 0] [expr {[dict get $switch striptop] + 0.3}]
-port_label VTOP [lindex $strips 1] [expr {$middle + 1.0}]
+# pins on the boundary, in schematic order
+set cell_left 0.0
+set cell_bottom [expr {[dict get $track bottom SAMPLE] - 0.16}]
+set cell_top [expr {[dict get $track top VSS] + 0.2}]
+
+# VDD and VSS on metal3 stubs at the left end of their tracks, well away from VIN
+set y [dict get $track top VDD]
+set left [expr {[tcl::mathfunc::min {*}[dict get $spans top,VDD]] - 0.16}]
+via2_pair [expr {$left + 0.5}] $y
+port_pin VDD metal3 [expr {$left + 0.2}] [expr {$y - 0.2}] [expr {$left + 1.2}] $cell_top
+
+set y [dict get $track top VSS]
+set left [expr {[tcl::mathfunc::min {*}[dict get $spans top,VSS]] - 0.16}]
+via2_pair [expr {$left + 0.5}] $y
+port_pin VSS metal3 [expr {$left + 0.2}] [expr {$y - 0.2}] [expr {$left + 1.2}] $cell_top
+
+# SAMPLE's track carried out to the left edge
+set y [dict get $track bottom SAMPLE]
+set sample_x [tcl::mathfunc::min {*}[dict get $spans bottom,SAMPLE]]
+port_pin SAMPLE metal2 $cell_left [expr {$y - 0.13}] $sample_x [expr {$y + 0.13}]
+
+# VIN goes up to metal4 where its first column meets its track
+set vin_x [lindex $strips 0]
+set y [dict get $track top VIN]
+via2 $vin_x $y
+pad3 $vin_x $y
+via3 $vin_x $y
+port_pin VIN metal4 [expr {$vin_x - 0.5}] [expr {$y - 0.245}] [expr {$vin_x + 0.5}] $cell_top
+
+# VTOP drops to the bottom edge from the foot of its column
+# Every fF here loads the top plate. The stack sits just above the VSS shield, so the metal4
+# riser is short, and the shield keeps it from seeing the switching nets of the bottom channel.
+set vtop_x [lindex $strips 1]
+set gate_y [lindex [lsearch -index 2 -inline [dict get $switch gates] bottom] 1]
+set shield_top [expr {$gate_y + 0.18}]
+set stack_y [expr {$shield_top + 0.3 + 0.245}]
+via1_low $vtop_x $stack_y
+rect metal2 [expr {$vtop_x - 0.19}] [expr {$stack_y - 0.16}] [expr {$vtop_x + 0.19}] [expr {$stack_y + 0.16}]
+via2 $vtop_x $stack_y
+pad3 $vtop_x $stack_y
+via3 $vtop_x $stack_y
+
+# VSS shield under the riser, tied to the switch's guard ring
+set tie_x [expr {$vtop_x + 0.65}]
+rect metal3 [expr {$vtop_x - 1.05}] $cell_bottom [expr {$vtop_x + 1.05}] $shield_top
+rect mcon [expr {$tie_x - 0.085}] [expr {$ring_margin - 0.085}] [expr {$tie_x + 0.085}] [expr {$ring_margin + 0.085}]
+via1_low $tie_x $ring_margin
+rect metal2 [expr {$tie_x - 0.19}] [expr {$ring_margin - 0.16}] [expr {$tie_x + 0.19}] [expr {$ring_margin + 0.16}]
+via2 $tie_x $ring_margin
+
+port_pin VTOP metal4 [expr {$vtop_x - 0.5}] $cell_bottom [expr {$vtop_x + 0.5}] [expr {$stack_y + 0.245}]
+
+# probed gate, not a port
 foreach pad [dict get $switch gates] {
     lassign $pad gx gy side
     if {$side eq "top"} {
-        port_label GATE $gx [expr {$gy + 0.4}] 0
+        probe_label GATE $gx [expr {$gy + 0.4}]
         break
     }
 }

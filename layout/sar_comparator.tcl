@@ -61,6 +61,27 @@ proc tap {kind x1 y1 x2 y2} {
     rect metal1 $x1 $y1 $x2 $y2
 }
 
+# Middle of the widest gap between neighbouring tail wires on one side of the axis
+proc tail_gap {tails side} {
+    set distances [lsort -real [lmap x $tails {expr {$side * $x > 0 ? abs($x) : [continue]}}]]
+    set widest 0.0
+    set middle 0.0
+    foreach near [lrange $distances 0 end-1] far [lrange $distances 1 end] {
+        if {$far - $near > $widest} {
+            set widest [expr {$far - $near}]
+            set middle [expr {($near + $far) / 2.0}]
+        }
+    }
+    return [expr {$side * $middle}]
+}
+
+# A port on a box of the given metal, labelled over its whole area
+proc pin_rect {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
 proc label_on {name x y {port 1}} {
     rect metal1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $name c metal1
@@ -561,15 +582,87 @@ wire metal3 $x $y_clk_tap $x_inverter $y_clk_tap 0.5
 via2 $x_inverter $y_clk_tap
 via1 $x_inverter $y_clk_tap
 
+# Pins
+# Every pin reaches the cell's edge, because the top cell connects only there.
+select top cell
+lassign [selection_box] cell_left cell_bottom cell_right cell_top
+
+# Inputs
+# Each input bar drops on metal2 between the tail wires to a via stack, and a metal3 jog takes
+# it out to a metal4 riser down to the bottom edge. To keep the two sides mirror images, the INN
+# bar is extended under its stack, and its via sits low to clear the drain columns above.
+set x_stack_p [tail_gap $tails -1]
+set x_stack_n [tail_gap $tails 1]
+set y_stack [expr {$y_tail_bar + 0.5}]
+set y_via_inn [expr {$y_inn - 0.045}]
+set x_input [expr {max(-$x_stack_p, $x_stack_n) + 1.0}]
+rect metal1 [tcl::mathfunc::max {*}$b_gates] [expr {$y_inn - 0.115}] [expr {$x_stack_n + 0.13}] [expr {$y_inn + 0.115}]
+via1 $x_stack_p $y_inp
+via1 $x_stack_n $y_via_inn
+wire metal2 $x_stack_p $y_inp $x_stack_p $y_stack 0.26
+wire metal2 $x_stack_n $y_via_inn $x_stack_n $y_stack 0.26
+
+# The risers carry the converter's top plates, so they are only as wide as the via pad and
+# widen to 1 um at the pin.
+set riser_half 0.25
+foreach side {-1 1} x [list $x_stack_p $x_stack_n] {
+    set xr [expr {$side * $x_input}]
+    via2 $x $y_stack
+    wire metal3 $x $y_stack $xr $y_stack 0.5
+    via3 $xr $y_stack
+    rect metal4 [expr {$xr - $riser_half}] $cell_bottom [expr {$xr + $riser_half}] [expr {$y_stack + 0.25}]
+}
+
+# The INP riser crosses the clk_n wire to the tail switch. A VSS strip on metal3 covers the
+# wire out to Magic's 8 um coupling halo, and a wider piece under each riser takes the fringe
+# from the wire's edges. The INN side gets the same metal so that both top plates see one
+# surrounding. Unshielded, INP took 0.044 fF from clk_n and INN 0.010 fF, and shielded they
+# take 0.016 and 0.006 fF.
+set strip_end [expr {min($x_input + $riser_half + 8.0, $x_plate_strap - 0.85)}]
+set strip_half [expr {0.13 + 0.5}]
+rect metal3 -$strip_end [expr {$y_clk_low - $strip_half}] $strip_end [expr {$y_clk_low + $strip_half}]
+foreach side {-1 1} {
+    set x [expr {$side * $x_input}]
+    set half [expr {$riser_half + 0.5}]
+    rect metal3 [expr {$x - $half}] [expr {$y_clk_low - 1.6}] [expr {$x + $half}] [expr {$y_clk_low + 1.6}]
+}
+
+# shield tied down to the left substrate tap
+via1 -$x_tap [expr {$y_clk_low - 0.8}]
+via2 -$x_tap [expr {$y_clk_low - 0.8}]
+
+# clock out on metal3 below the inverter
+set y_clk_pin [expr {[get XCLKN bottom] - 0.7}]
+set x_clk_via [expr {$x_clk_pad - 0.75}]
+wire metal1 $x_clk_pad $y_clk_low $x_clk_via $y_clk_low 0.26
+wire metal1 $x_clk_via $y_clk_low $x_clk_via $y_clk_pin 0.26
+via1 $x_clk_via $y_clk_pin
+via2 $x_clk_via $y_clk_pin
+
+# outputs from the cross-coupling vias up to the top edge
+set x_output [expr {$x_latch - $column_latch}]
+foreach side {-1 1} {
+    set x [expr {$side * $x_output}]
+    via2 $x $y_ga
+    rect metal3 [expr {$x - 0.15}] $y_ga [expr {$x + 0.15}] $cell_top
+}
+
+# VDD rail up to the top edge, VSS row down to the bottom edge beyond the INN riser's halo
+foreach side {-1 1} {
+    rect metal3 [expr {$side * ($well_edge - 0.75)}] [expr {$y_rail - 0.25}] [expr {$side * ($well_edge + 0.75)}] $cell_top
+}
+set x_vss_pin [expr {$x_plate_strap - 1.1}]
+via1 $x_vss_pin $y_vss
+via2 $x_vss_pin $y_vss
+
 # ports, in the schematic's order, then the probed integration nodes
-label_on VDD 0 $y_rail
-label_on VSS -3 $y_vss
-label_on CLK $x_clk_pad $y_clk_low
-label_on INP 0 $y_inp
-label_on INN 0 $y_inn
-set y_out [expr {([get XLATNN top] + [get XLATPN bottom]) / 2.0 + 0.3}]
-label_on OUTP [expr {$x_latch - $column_latch}] $y_out
-label_on OUTN [expr {-$x_latch + $column_latch}] $y_out
+pin_rect VDD metal3 [expr {-$well_edge - 0.75}] [expr {$y_rail - 0.25}] [expr {-$well_edge + 0.75}] $cell_top
+pin_rect VSS metal3 [expr {$x_vss_pin - 0.5}] $cell_bottom [expr {$x_vss_pin + 0.5}] [expr {$y_vss + 0.25}]
+pin_rect CLK metal3 $cell_left [expr {$y_clk_pin - 0.25}] [expr {$x_clk_via + 0.25}] [expr {$y_clk_pin + 0.25}]
+pin_rect INP metal4 [expr {-$x_input - 0.5}] $cell_bottom [expr {-$x_input + 0.5}] [expr {$cell_bottom + 1.0}]
+pin_rect INN metal4 [expr {$x_input - 0.5}] $cell_bottom [expr {$x_input + 0.5}] [expr {$cell_bottom + 1.0}]
+pin_rect OUTP metal3 [expr {$x_output - 0.15}] [expr {$cell_top - 0.5}] [expr {$x_output + 0.15}] $cell_top
+pin_rect OUTN metal3 [expr {-$x_output - 0.15}] [expr {$cell_top - 0.5}] [expr {-$x_output + 0.15}] $cell_top
 label_on int_p [expr {-$x_riser}] [expr {$y_latch_n + 0.6}] 0
 label_on int_n $x_riser [expr {$y_latch_n + 0.6}] 0
 

@@ -22,8 +22,16 @@ VIA = (68, 44)
 MET2 = (69, 20)
 VIA2 = (69, 44)
 MET3 = (70, 20)
-LABELS = {LI: [(67, 5), (67, 16)], MET1: [(68, 5), (68, 16)], MET2: [(69, 5), (69, 16)], MET3: [(70, 5), (70, 16)]}
-STACK = [POLY, LICON, LI, MCON, MET1, VIA, MET2, VIA2, MET3]
+VIA3 = (70, 44)
+MET4 = (71, 20)
+LABELS = {
+    LI: [(67, 5), (67, 16)],
+    MET1: [(68, 5), (68, 16)],
+    MET2: [(69, 5), (69, 16)],
+    MET3: [(70, 5), (70, 16)],
+    MET4: [(71, 5), (71, 16)],
+}
+STACK = [POLY, LICON, LI, MCON, MET1, VIA, MET2, VIA2, MET3, VIA3, MET4]
 
 # Centroids may differ by the 5 nm manufacturing grid at most.
 CENTROID_TOLERANCE_UM = 0.005

@@ -5,7 +5,7 @@ IVERILOG := iverilog -g2012
 
 .PHONY: all setup controller logic layout layout-png test converter flow crossings mismatch supply plots datasheet clean
 
-LAYOUT_CELLS := sar_comparator sar_latch sar_bootstrap sar_cdac
+LAYOUT_CELLS := sar_comparator sar_latch sar_bootstrap sar_cdac sar_core
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -39,6 +39,10 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl cells/%.spice
 	rm -f $@
 	$(MAGIC) layout/$*.tcl </dev/null > $(BUILD)/layout/$*.log 2>&1; \
 	test -s $@ || { cat $(BUILD)/layout/$*.log; echo "layout: no $@"; exit 1; }
+
+# The core reads the drawn cells' GDS and writes its LEF beside its own GDS.
+$(BUILD)/layout/sar_core.gds: $(BUILD)/layout/sar_comparator.gds $(BUILD)/layout/sar_latch.gds \
+	$(BUILD)/layout/sar_bootstrap.gds $(BUILD)/layout/sar_cdac.gds
 
 # The committed pictures in doc/layout are made from the built GDS by this target.
 layout-png: setup layout

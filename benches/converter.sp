@@ -1,5 +1,4 @@
 cicada-sar converter: power-up, reset, a start-up conversion and six DC inputs
-.include ../cells/sar_core.spice
 .include harness.sp
 
 * the core straight on the supply
@@ -17,6 +16,10 @@ VINNSRC vinn_src 0 pwl(0 {vcm-vd0/2} 3u {vcm-vd0/2} 3.02u {vcm-vd1/2} 5u {vcm-vd
 + 7u {vcm-vd2/2} 7.02u {vcm-vd3/2} 9u {vcm-vd3/2} 9.02u {vcm-vd4/2} 11u {vcm-vd4/2} 11.02u {vcm-vd5/2}
 + 13u {vcm-vd5/2} 13.02u {vcm-vd6/2})
 
+* The main configuration's reltol of 1e-4 is loosened for this deck alone. At 1e-3 the seven codes,
+* the rows' figures and the lowest top plate (within 0.05 mV) came out the same at all four corners
+* on the drawn core, in about two thirds of the time (doc/failures.md).
+.options reltol=1e-3
 .tran 1n 16.4u
 
 * held inputs at the end of each sampling phase

@@ -1,5 +1,4 @@
 cicada-sar converter_supply: the converter bench with VDD reaching the core through a bond wire and the grid
-.include ../cells/sar_core.spice
 .include harness.sp
 
 * Supply path: a bond wire of about 1 nH and 0.1 ohm, and about 1 ohm of on-chip grid from

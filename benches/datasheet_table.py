@@ -17,15 +17,15 @@ END = "<!-- end of rows -->"
 
 # What each bench simulates, for the source column
 SOURCES = {
-    "converter": "extracted cells, core wiring estimated",
-    "tone": "extracted cells, core wiring estimated",
-    "sampler": "extracted cells, core wiring estimated",
+    "converter": "extracted core",
+    "tone": "extracted core",
+    "sampler": "extracted core",
     "comparator_noise": "extracted, .noise estimate",
     "comparator_offset": "extracted",
     "comparator_decision": "extracted",
     "comparator_balance": "extracted",
     "model": "model",
-    "agreement": "model and extracted cells",
+    "agreement": "model and extracted core",
     "logic": "RTL in Icarus",
     "flow": "routed netlist",
 }

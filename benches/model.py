@@ -65,7 +65,9 @@ def main():
             print(f"{name} = {value:.6g}")
     for name, value, units in tables["weights"]:
         print(f"{name} = {value:.3f}  units {units}")
-    print(f"top_coupling_ff = {report['top_coupling_ff']:.4f}  net {tables['top_coupling_net'] or 'none'}")
+    net = tables["top_coupling_net"]
+    where = f"{net} to {tables['top_coupling_plate']}" if net else "none"
+    print(f"top_coupling_ff = {report['top_coupling_ff']:.4f}  net {where}")
     for cm, noise, offset in zip(measured["comparator_cm_v"], measured["comparator_noise_v"],
                                  measured["comparator_offset_v"]):
         label = f"{cm:.2f}".replace(".", "v")

@@ -1,5 +1,4 @@
 * model_blocks: held values, top-plate steps and droop of the core, for the model's parameters
-.include ../cells/sar_core.spice
 
 * The core runs as in the converter, with its clock and its comparator clocked, but sources
 * take the controller's place so that each frame samples a known input and then raises known

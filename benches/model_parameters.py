@@ -73,26 +73,36 @@ def build(settings, measured):
 
     The analog weights are measured on the top plates of the netlist that the block runs
     simulated, and the digital ones come from the controller's RTL, so a weight mistyped in
-    either shows in the conversion. The unit counts read from the netlist are the cross-check.
+    either shows in the conversion. The unit counts read from each array of the extracted
+    core are the cross-check.
     """
-    netlist_text = Path(settings["netlist"]).read_text()
-    array = netlist.read_array(netlist_text)
+    arrays = netlist.read_core(Path(settings["netlist"]).read_text())
     digital = netlist.read_rtl_weights((ROOT / "rtl" / "sar_ctrl.sv").read_text()) + (1,)
     corner_file, cap_corner = capacitor_corner(settings["header"])
     mismatch = netlist.mim_mismatch(os.environ.get("PDK_ROOT", "/opt/pdk"), cap_corner)
 
-    unit = array.fixed[0]
-    unit_capacitance = blocks.kit_parameter(corner_file, "sw_cap_mim_ca") * mismatch.area(unit.w, unit.l)
-    array_units = sum(array.units) + sum(capacitor.units for capacitor in array.fixed)
-    # An extraction adds plain capacitance from TOP to the plates, which belongs to the array.
-    array_capacitance = array_units * unit_capacitance + array.plate_capacitance
-    mean_unit = array_capacitance / array_units
-    analog = array.units + (unit.units,)
-    disagreements = sum(a != d for a, d in zip(analog, digital))
+    # Capacitance of each array
+    unit_area_capacitance = blocks.kit_parameter(corner_file, "sw_cap_mim_ca")
+    unit_capacitance, array_units, array_capacitance, mean_unit = {}, {}, {}, {}
+    disagreements = 0
+    for side in netlist.SIDES:
+        array = arrays.side(side)
+        if not array.fixed:
+            raise ValueError(f"{array.top.upper()} has no unswitched unit capacitor")
+        unit = array.fixed[0]
+        unit_capacitance[side] = unit_area_capacitance * mismatch.area(unit.w, unit.l)
+        array_units[side] = sum(array.units) + sum(capacitor.units for capacitor in array.fixed)
+        # An extraction adds plain capacitance from the top plate to its plates, which belongs to the array.
+        array_capacitance[side] = array_units[side] * unit_capacitance[side] + array.plate_capacitance
+        mean_unit[side] = array_capacitance[side] / array_units[side]
+        analog = array.units + (unit.units,)
+        disagreements += sum(a != d for a, d in zip(analog, digital))
 
+    # Each side from its block runs
     core = measured["core"]
     sides, report, table = {}, {}, []
-    for side in ("p", "n"):
+    for side in netlist.SIDES:
+        array = arrays.side(side)
         held_error, residual = blocks.fit_held_error(core[f"input_{side}"], core[f"held_{side}"])
         step = core[f"step_per_unit_{side}"]
         steps = measured["weights"][f"step_{side}"]
@@ -100,34 +110,37 @@ def build(settings, measured):
         table += [(f"weight_{side}_{label}", value, units)
                   for label, value, units in zip(digital, weights, array.units)]
         reference = measured["weights"]["reference"]
-        report[f"alpha_weights_{side}"] = steps.sum() / (reference * sum(array.units)) * array_units
+        report[f"alpha_weights_{side}"] = steps.sum() / (reference * sum(array.units)) * array_units[side]
         sides[side] = model.side_from_array(
             array, mismatch, weights,
             step_per_unit=step,
-            total_capacitance=mean_unit / step,
+            total_capacitance=mean_unit[side] / step,
             held_error=tuple(held_error[::-1]),
             droop_rate=core[f"droop_rate_{side}"],
             coupling=core[f"coupling_{side}"])
-        report[f"alpha_{side}"] = step * array_units
+        report[f"alpha_{side}"] = step * array_units[side]
         report[f"held_fit_residual_{side}_mv"] = residual * 1e3
         report[f"held_error_mid_{side}_mv"] = np.polyval(held_error, float(settings["vcm"])) * 1e3
         report[f"droop_rate_{side}_v_per_s"] = core[f"droop_rate_{side}"]
         report[f"coupling_{side}"] = core[f"coupling_{side}"]
         report[f"step_spread_{side}_pct"] = core[f"step_spread_{side}"] * 100
 
-    # Cross-check only: the capacitor elements on the top plate miss the devices' own capacitance.
-    elements = (netlist.capacitors_on((ROOT / "cells" / "sar_core.spice").read_text(), "sar_core", "TOPP")
-                + netlist.capacitors_on(netlist_text, "sar_bootstrap", "VTOP")
-                + netlist.capacitors_on(netlist_text, "sar_comparator", "INP")
-                + array.other_capacitance - array.plate_capacitance)
-    report["alpha_element_sum"] = array_capacitance / (array_capacitance + elements)
+    # Cross-check only: the plain capacitors on TOPP miss the devices' own capacitance.
+    elements = arrays.p.other_capacitance - arrays.p.plate_capacitance
+    report["alpha_element_sum"] = array_capacitance["p"] / (array_capacitance["p"] + elements)
     report["top_plate_elements_ff"] = elements * 1e15
-    report["top_plate_parasitic_ff"] = (mean_unit / sides["p"].step_per_unit - array_capacitance) * 1e15
-    report["unit_capacitance_ff"] = unit_capacitance * 1e15
-    report["mean_unit_ff"] = mean_unit * 1e15
+    report["top_plate_parasitic_ff"] = (mean_unit["p"] / sides["p"].step_per_unit - array_capacitance["p"]) * 1e15
+    report["unit_capacitance_ff"] = unit_capacitance["p"] * 1e15
+    report["mean_unit_ff"] = mean_unit["p"] * 1e15
+    report["mean_unit_n_ff"] = mean_unit["n"] * 1e15
     report["weight_disagreements"] = disagreements
     report["alpha_mismatch_pct"] = abs(report["alpha_weights_p"] / report["alpha_weights_n"] - 1) * 100
-    net, coupling = array.largest_top_coupling()
+
+    # Coupling of each top plate to the nets that switch
+    for side in netlist.SIDES:
+        _, coupling = arrays.side(side).largest_top_coupling()
+        report[f"top_coupling_{side}_ff"] = coupling * 1e15
+    top, net, coupling = arrays.largest_top_coupling()
     report["top_coupling_ff"] = coupling * 1e15
 
     comparator = model.Comparator(common_mode=tuple(measured["comparator_cm_v"]),
@@ -139,4 +152,4 @@ def build(settings, measured):
                                   vcm=float(settings["vcm"]))
     alone = model.weights_alone(parameters)
     report["weights_dnl_lsb"] = model.linearity(model.code_edges(alone, zero, zero)).worst_dnl
-    return parameters, report, {"weights": table, "top_coupling_net": net}
+    return parameters, report, {"weights": table, "top_coupling_net": net, "top_coupling_plate": top}

@@ -1,5 +1,4 @@
 * model_weights: every weight of both arrays stepped alone on the core, for the model's weights
-.include ../cells/sar_core.spice
 
 * Both top plates sample vcm once. CLK is held high, so the comparator stays in reset for the
 * whole run and its clock never disturbs a plate. Then each CTRL of each side falls on its own

@@ -1,4 +1,4 @@
-* sampler bench: bootstrapped switches on their arrays, SFDR and hold droop
+* sampler bench: the core's bootstrapped switches on their arrays, SFDR and hold droop
 
 * mode 0 is the droop run, mode 1 the tone
 .param mode = 0
@@ -29,22 +29,14 @@ VCTRLN CTRLN_IN 0 DC {vdd}
 XBCTRLP CTRLP_IN 0 0 VLOGIC VLOGIC CTRLP sky130_fd_sc_hd__buf_2
 XBCTRLN CTRLN_IN 0 0 VLOGIC VLOGIC CTRLN sky130_fd_sc_hd__buf_2
 
-* switches
-XSWP VDD 0 SAMPLE VINP TOPP sar_bootstrap
-XSWN VDD 0 SAMPLE VINN TOPN sar_bootstrap
-
-* arrays and top-plate routing
-XDACP VREF 0 TOPP CTRLP CTRLP CTRLP CTRLP CTRLP CTRLP CTRLP CTRLP CTRLP CTRLP CTRLP sar_cdac
-XDACN VREF 0 TOPN CTRLN CTRLN CTRLN CTRLN CTRLN CTRLN CTRLN CTRLN CTRLN CTRLN CTRLN sar_cdac
-CRTP TOPP 0 0.25p
-CRTN TOPN 0 0.25p
-
-* comparator input, held in precharge
+* The core as drawn. CLK is held high, so its clock gate keeps the comparator in reset, and
+* every CTRL of one side takes the same drive through the core's own buffers.
 VCLK CLK_IN 0 DC {vdd}
 XBCLK CLK_IN 0 0 VLOGIC VLOGIC CLK sky130_fd_sc_hd__clkbuf_4
-XCMP VDD 0 CLK TOPP TOPN OUTP OUTN sar_comparator
+XCORE VDD 0 VREF VINP VINN CLK SAMPLE CTRLP CTRLP CTRLP CTRLP CTRLP CTRLP CTRLP CTRLP CTRLP CTRLP CTRLP
++ CTRLN CTRLN CTRLN CTRLN CTRLN CTRLN CTRLN CTRLN CTRLN CTRLN CTRLN COMP sar_core
 
-.save v(TOPP) v(TOPN)
+.save v(xcore.topp) v(xcore.topn)
 .options interp
 
 .control
@@ -54,12 +46,14 @@ set wr_vecnames
 
 * droop: P side samples 0 V, then its plate is raised and held for 1.5 us
 tran 5n 2.25u 0 1n
-wrdata sampler_droop.txt v(TOPP)
+wrdata sampler_droop.txt v(xcore.topp)
 
 * tone: 128 samples, read by the post script at 1 us into each conversion
 alterparam mode = 1
 reset
-tran 10n 255.1u 0 2n
-wrdata sampler_tone.txt v(TOPP) v(TOPN)
+* No step limit here: the sine and the sampling edges set the steps. On the drawn core at tt the
+* 2 ns limit took 11 minutes for 103.0 dB and none takes 3 minutes for 102.2 dB.
+tran 10n 255.1u
+wrdata sampler_tone.txt v(xcore.topp) v(xcore.topn)
 .endc
 .end

@@ -22,12 +22,12 @@ DROOP_HOLD_S = 1.5e-6
 def main():
     folder = logs.run_folder()
 
-    tone = logs.read_waveform(folder / "sampler_tone.txt", ["time", "v(topp)", "v(topn)"])
+    tone = logs.read_waveform(folder / "sampler_tone.txt", ["time", "v(xcore.topp)", "v(xcore.topn)"])
     times = np.arange(SAMPLES) * CONVERSION_S + READ_OFFSET_S
     held = logs.values_at(tone, 1, times) - logs.values_at(tone, 2, times)
     sfdr = sfdr_db(held, signal_bin=SIGNAL_BIN)
 
-    droop = logs.read_waveform(folder / "sampler_droop.txt", ["time", "v(topp)"])
+    droop = logs.read_waveform(folder / "sampler_droop.txt", ["time", "v(xcore.topp)"])
     start, end = logs.values_at(droop, 1, [DROOP_START_S, DROOP_START_S + DROOP_HOLD_S])
     if start < 1.0:
         raise logs.RunError(f"the raised plate sits at {start:.3f} V, so the droop run did not raise it")

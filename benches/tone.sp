@@ -1,5 +1,4 @@
 cicada-sar slow tone: 16 conversions of one period at -1 dBFS
-.include ../cells/sar_core.spice
 .include harness.sp
 
 * the core straight on the supply
@@ -13,6 +12,9 @@ VCORE vdd vdd_core 0
 VINPSRC vinp_src 0 sin({vcm} {amplitude/2} {ftone} 0 0 30)
 VINNSRC vinn_src 0 sin({vcm} {-amplitude/2} {ftone} 0 0 30)
 
+* reltol loosened to 1e-3 for this deck alone: on the drawn core at tt it gave the same sixteen
+* codes, the same worst error (0.3422 LSB) and 17.270 against 17.271 uW (doc/failures.md).
+.options reltol=1e-3
 .tran 1n 36.4u
 
 * supply and reference power over whole conversions, taken at the pins

@@ -1,6 +1,5 @@
-* sar_core: both samplers, both arrays, comparator, latch and their buffers
-* Not a listed cell: the benches include it, and it includes nothing so that signoff
-* supplies every leaf cell's own netlist.
+* sar_core: both samplers, both arrays, comparator, latch and their buffers, as drawn by
+* layout/sar_core.tcl. It includes nothing, so that signoff supplies every cell's netlist.
 .subckt sar_core VDD VSS VREF VINP VINN CLK SAMPLE CTRLP10 CTRLP9 CTRLP8 CTRLP7 CTRLP6 CTRLP5 CTRLP4 CTRLP3 CTRLP2 CTRLP1 CTRLP0 CTRLN10 CTRLN9 CTRLN8 CTRLN7 CTRLN6 CTRLN5 CTRLN4 CTRLN3 CTRLN2 CTRLN1 CTRLN0 COMP
 
 * clock and sample buffers
@@ -10,66 +9,35 @@
 * -68 dBc of third harmonic). CLK rises before the controller's SAMPLE falls, so CLK_CMP has no
 * glitch at that edge.
 XBCLK CLK SAMPLE_BUF VSS VSS VDD VDD CLK_CMP sky130_fd_sc_hd__or2_4
-CWCLK CLK_CMP VSS 5f
 XBSAMPLE SAMPLE VSS VSS VDD VDD SAMPLE_BUF sky130_fd_sc_hd__buf_4
-CWSAMPLE SAMPLE_BUF VSS 5f
 
 * samplers
 XSP VDD VSS SAMPLE_BUF VINP TOPP sar_bootstrap
 XSN VDD VSS SAMPLE_BUF VINN TOPN sar_bootstrap
 
-* Top-plate wiring from each array's TOP exit to its switch and the comparator, estimated until
-* the core is drawn: about 60 um of 1 um metal4 between VSS shield wires, 0.27 fF/um from Magic's
-* metal4 area, fringe and sidewall coefficients, rounded up. The arrays' own mesh is in their
-* extraction.
-CWTOPP TOPP VSS 20f
-CWTOPN TOPN VSS 20f
-
 * control buffers
 XBCTRLP10 CTRLP10 VSS VSS VDD VDD CTRLP10_BUF sky130_fd_sc_hd__buf_1
-CWCTRLP10 CTRLP10_BUF VSS 5f
 XBCTRLP9 CTRLP9 VSS VSS VDD VDD CTRLP9_BUF sky130_fd_sc_hd__buf_1
-CWCTRLP9 CTRLP9_BUF VSS 5f
 XBCTRLP8 CTRLP8 VSS VSS VDD VDD CTRLP8_BUF sky130_fd_sc_hd__buf_1
-CWCTRLP8 CTRLP8_BUF VSS 5f
 XBCTRLP7 CTRLP7 VSS VSS VDD VDD CTRLP7_BUF sky130_fd_sc_hd__buf_1
-CWCTRLP7 CTRLP7_BUF VSS 5f
 XBCTRLP6 CTRLP6 VSS VSS VDD VDD CTRLP6_BUF sky130_fd_sc_hd__buf_1
-CWCTRLP6 CTRLP6_BUF VSS 5f
 XBCTRLP5 CTRLP5 VSS VSS VDD VDD CTRLP5_BUF sky130_fd_sc_hd__buf_1
-CWCTRLP5 CTRLP5_BUF VSS 5f
 XBCTRLP4 CTRLP4 VSS VSS VDD VDD CTRLP4_BUF sky130_fd_sc_hd__buf_1
-CWCTRLP4 CTRLP4_BUF VSS 5f
 XBCTRLP3 CTRLP3 VSS VSS VDD VDD CTRLP3_BUF sky130_fd_sc_hd__buf_1
-CWCTRLP3 CTRLP3_BUF VSS 5f
 XBCTRLP2 CTRLP2 VSS VSS VDD VDD CTRLP2_BUF sky130_fd_sc_hd__buf_1
-CWCTRLP2 CTRLP2_BUF VSS 5f
 XBCTRLP1 CTRLP1 VSS VSS VDD VDD CTRLP1_BUF sky130_fd_sc_hd__buf_1
-CWCTRLP1 CTRLP1_BUF VSS 5f
 XBCTRLP0 CTRLP0 VSS VSS VDD VDD CTRLP0_BUF sky130_fd_sc_hd__buf_1
-CWCTRLP0 CTRLP0_BUF VSS 5f
 XBCTRLN10 CTRLN10 VSS VSS VDD VDD CTRLN10_BUF sky130_fd_sc_hd__buf_1
-CWCTRLN10 CTRLN10_BUF VSS 5f
 XBCTRLN9 CTRLN9 VSS VSS VDD VDD CTRLN9_BUF sky130_fd_sc_hd__buf_1
-CWCTRLN9 CTRLN9_BUF VSS 5f
 XBCTRLN8 CTRLN8 VSS VSS VDD VDD CTRLN8_BUF sky130_fd_sc_hd__buf_1
-CWCTRLN8 CTRLN8_BUF VSS 5f
 XBCTRLN7 CTRLN7 VSS VSS VDD VDD CTRLN7_BUF sky130_fd_sc_hd__buf_1
-CWCTRLN7 CTRLN7_BUF VSS 5f
 XBCTRLN6 CTRLN6 VSS VSS VDD VDD CTRLN6_BUF sky130_fd_sc_hd__buf_1
-CWCTRLN6 CTRLN6_BUF VSS 5f
 XBCTRLN5 CTRLN5 VSS VSS VDD VDD CTRLN5_BUF sky130_fd_sc_hd__buf_1
-CWCTRLN5 CTRLN5_BUF VSS 5f
 XBCTRLN4 CTRLN4 VSS VSS VDD VDD CTRLN4_BUF sky130_fd_sc_hd__buf_1
-CWCTRLN4 CTRLN4_BUF VSS 5f
 XBCTRLN3 CTRLN3 VSS VSS VDD VDD CTRLN3_BUF sky130_fd_sc_hd__buf_1
-CWCTRLN3 CTRLN3_BUF VSS 5f
 XBCTRLN2 CTRLN2 VSS VSS VDD VDD CTRLN2_BUF sky130_fd_sc_hd__buf_1
-CWCTRLN2 CTRLN2_BUF VSS 5f
 XBCTRLN1 CTRLN1 VSS VSS VDD VDD CTRLN1_BUF sky130_fd_sc_hd__buf_1
-CWCTRLN1 CTRLN1_BUF VSS 5f
 XBCTRLN0 CTRLN0 VSS VSS VDD VDD CTRLN0_BUF sky130_fd_sc_hd__buf_1
-CWCTRLN0 CTRLN0_BUF VSS 5f
 
 * arrays
 XDACP VREF VSS TOPP CTRLP10_BUF CTRLP9_BUF CTRLP8_BUF CTRLP7_BUF CTRLP6_BUF CTRLP5_BUF CTRLP4_BUF CTRLP3_BUF CTRLP2_BUF CTRLP1_BUF CTRLP0_BUF sar_cdac
@@ -77,8 +45,6 @@ XDACN VREF VSS TOPN CTRLN10_BUF CTRLN9_BUF CTRLN8_BUF CTRLN7_BUF CTRLN6_BUF CTRL
 
 * comparator and latch
 XCMP VDD VSS CLK_CMP TOPP TOPN OUTP OUTN sar_comparator
-CWOUTP OUTP VSS 5f
-CWOUTN OUTN VSS 5f
 XLATCH VDD VSS OUTN OUTP DECISION DECISION_B sar_latch
 XBCOMP DECISION VSS VSS VDD VDD COMP sky130_fd_sc_hd__buf_2
 .ends sar_core

@@ -1,4 +1,4 @@
-"""Array weights from the sar_cdac netlist, digital weights from the controller, and the kit's MIM mismatch."""
+"""Array weights from the sar_cdac or flat sar_core netlist, controller weights and the kit's MIM mismatch."""
 
 import math
 import re
@@ -8,15 +8,16 @@ from pathlib import Path
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 TOP = "top"
 GROUND = "vss"
-SUPPLIES = (GROUND, "vref")
 CONTROLS = tuple(range(10, -1, -1))
 CAP_CORNERS = ("nom", "high", "low")
+SIDES = ("p", "n")
 
 _SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
            "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 _NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?([a-z]*)")
 _FET_MODEL = re.compile(r"sky130_fd_pr__[np]fet\w*")
 _CONTROL_PORT = re.compile(r"ctrl(\d+)")
+_ARRAY_QUIET = "vss|vref"
 
 
 @dataclass(frozen=True)
@@ -46,13 +47,24 @@ class PlainCapacitor:
 
 @dataclass(frozen=True)
 class Array:
+    """One array as read from a netlist.
+
+    quiet is a pattern of the nets that may couple to the top plate without counting in
+    top_coupling, because they do not switch with a weight.
+    """
     switched: tuple[Capacitor, ...]
     fixed: tuple[Capacitor, ...]
     other: tuple[PlainCapacitor, ...]
+    top: str = TOP
+    quiet: str = _ARRAY_QUIET
 
     @property
     def units(self):
         return tuple(capacitor.units for capacitor in self.switched)
+
+    @property
+    def plates(self):
+        return {capacitor.plate for capacitor in self.switched}
 
     @property
     def other_capacitance(self):
@@ -60,27 +72,43 @@ class Array:
 
     @property
     def plate_capacitance(self):
-        """Plain capacitance (F) from TOP to the switched plates, which switches with the weights."""
-        plates = {capacitor.plate for capacitor in self.switched}
+        """Plain capacitance (F) from the top plate to the switched plates, which switches with the weights."""
+        plates = self.plates
         return sum(capacitor.capacitance for capacitor in self.other if set(capacitor.nodes) & plates)
 
     def top_coupling(self):
-        """Plain capacitance (F) from TOP to each net other than its own plates and the supplies."""
-        own = {capacitor.plate for capacitor in self.switched} | set(SUPPLIES)
+        """Plain capacitance (F) from the top plate to each net other than its own plates and the quiet nets."""
+        plates = self.plates
+        quiet = re.compile(self.quiet)
         coupling = {}
         for capacitor in self.other:
-            net = capacitor.nodes[1] if capacitor.nodes[0] == TOP else capacitor.nodes[0]
-            if net not in own:
+            net = capacitor.nodes[1] if capacitor.nodes[0] == self.top else capacitor.nodes[0]
+            if net not in plates and not quiet.fullmatch(net):
                 coupling[net] = coupling.get(net, 0.0) + capacitor.capacitance
         return coupling
 
     def largest_top_coupling(self):
-        """The net with the most plain capacitance to TOP outside its plates and supplies, or (None, 0)."""
+        """The net with the most plain capacitance to the top plate that counts, or (None, 0)."""
         coupling = self.top_coupling()
         if not coupling:
             return None, 0.0
         net = max(sorted(coupling), key=coupling.get)
         return net, coupling[net]
+
+
+@dataclass(frozen=True)
+class Core:
+    p: Array
+    n: Array
+
+    def side(self, side):
+        return {"p": self.p, "n": self.n}[side]
+
+    def largest_top_coupling(self):
+        """(top plate, net, F) of the larger coupling of the two sides, P on a tie, or (None, None, 0)."""
+        found = [(array.top, *array.largest_top_coupling()) for array in (self.p, self.n)]
+        top, net, value = max(found, key=lambda item: item[2])
+        return (top, net, value) if net is not None else (None, None, 0.0)
 
 
 def spice_number(text, where):
@@ -208,6 +236,41 @@ def read_array(text, subckt="sar_cdac"):
             controls[port] = int(match.group(1))
     if sorted(controls.values()) != sorted(CONTROLS):
         raise ValueError(f"{subckt} must have the ports CTRL10 to CTRL0, got {sorted(controls)}")
+    return _read_side(ports, body, TOP, controls, _ARRAY_QUIET)
+
+
+def read_core(text, subckt="sar_core"):
+    """Both arrays of the flat core, read as read_array reads one.
+
+    Side P's weights sit between TOPP and the plates of the drivers gated by CTRLP10_BUF to
+    CTRLP0_BUF, side N's likewise. The other blocks' own MIMs (the samplers' bootstrap
+    capacitors, the comparator's loads) are told apart by their nets and passed over.
+    """
+    ports, body = _subcircuit(_statements(text), subckt.lower())
+    for side in SIDES:
+        if not any(f"top{side}" in tokens[1:] for tokens in body):
+            raise ValueError(f"{subckt} has no net TOP{side.upper()}")
+    arrays = {}
+    for side in SIDES:
+        other = "n" if side == "p" else "p"
+        top = f"top{side}"
+        controls = {f"ctrl{side}{index}_buf": index for index in CONTROLS}
+        elsewhere = rf"top{other}|xdac{other}_\w+|x(?:cmp|sp|sn)_\w+"
+        # The input and the switch's gate hold still while the weights switch, and the comparator's
+        # nets and the other top plate are in the model's measured coupling. The comparator's own
+        # clock (xcmp_clk_n) does switch, so it counts.
+        quiet = rf"vss|vdd|vref|top{other}|vin{side}|xs{side}_\w+|xcmp_(?!clk)\w+"
+        arrays[side] = _read_side(ports, body, top, controls, quiet, elsewhere)
+    return Core(**arrays)
+
+
+def _read_side(ports, body, top, controls, quiet, elsewhere=None):
+    """The array on top whose weights switch with the control nets, each mapped to its bit.
+
+    A MIM off top that touches a net matching elsewhere, and none of this array's plates,
+    belongs to another block. Any other MIM that cannot be placed fails.
+    """
+    label = {index: net.upper() for net, index in controls.items()}
 
     # Elements
     mims, plain, drivers = [], [], []
@@ -219,7 +282,7 @@ def read_array(text, subckt="sar_cdac"):
                 mims.append((tokens[0], nodes, params))
             elif _FET_MODEL.fullmatch(model):
                 drivers.append((tokens[0], nodes))
-        elif kind == "c" and TOP in tokens[1:3]:
+        elif kind == "c" and top in tokens[1:3]:
             plain.append(tokens)
 
     # Plates and their drivers
@@ -237,53 +300,56 @@ def read_array(text, subckt="sar_cdac"):
     control_of = {}
     for plate, driving in plates.items():
         if len(driving) > 1:
-            names = " and ".join(f"CTRL{index}" for index in sorted(driving, reverse=True))
+            names = " and ".join(label[index] for index in sorted(driving, reverse=True))
             raise ValueError(f"plate {plate} is driven from {names}")
         control_of[plate] = next(iter(driving))
     plate_of = {}
     for plate, index in control_of.items():
         if index in plate_of:
-            raise ValueError(f"CTRL{index} drives two plates, {plate_of[index]} and {plate}")
+            raise ValueError(f"{label[index]} drives two plates, {plate_of[index]} and {plate}")
         plate_of[index] = plate
 
-    # Capacitors on TOP
+    # Capacitors on the top plate
     groups, fixed = {}, []
     for name, nodes, params in mims:
         units, values = _mim(name, nodes, params)
-        if TOP not in nodes:
+        if top not in nodes:
             if nodes == [GROUND, GROUND]:
                 continue
-            raise ValueError(f"{name}: a capacitor between {nodes[0]} and {nodes[1]}, not on {TOP.upper()}")
-        plate = nodes[1] if nodes[0] == TOP else nodes[0]
-        if plate == TOP:
-            raise ValueError(f"{name}: both terminals on {TOP.upper()}")
+            if (elsewhere and not set(nodes) & set(control_of)
+                    and any(re.fullmatch(elsewhere, node) for node in nodes)):
+                continue
+            raise ValueError(f"{name}: a capacitor between {nodes[0]} and {nodes[1]}, not on {top.upper()}")
+        plate = nodes[1] if nodes[0] == top else nodes[0]
+        if plate == top:
+            raise ValueError(f"{name}: both terminals on {top.upper()}")
         if plate == GROUND:
             fixed.append(Capacitor(name, plate, None, units, **values))
             continue
         if plate not in control_of:
-            raise ValueError(f"{name}: plate {plate} has no driver gated by a CTRL input")
+            raise ValueError(f"{name}: plate {plate} has no driver gated by a control net")
         groups.setdefault(plate, []).append((name, units, values))
     switched = {}
     for index in CONTROLS:
         if index not in plate_of:
-            raise ValueError(f"CTRL{index} drives no plate")
+            raise ValueError(f"{label[index]} drives no plate")
         plate = plate_of[index]
         if plate not in groups:
-            raise ValueError(f"plate {plate} of CTRL{index} has no capacitor to {TOP.upper()}")
+            raise ValueError(f"plate {plate} of {label[index]} has no capacitor to {top.upper()}")
         switched[index] = _group(plate, index, groups[plate])
 
-    # Plain capacitors on TOP
+    # Plain capacitors on the top plate
     other = []
     for tokens in plain:
         nodes, value, params = _instance(tokens)
         if len(nodes) != 2:
             raise ValueError(f"{tokens[0]}: a capacitor has two nodes")
         if nodes[0] == nodes[1]:
-            raise ValueError(f"{tokens[0]}: both nodes on {TOP.upper()}")
+            raise ValueError(f"{tokens[0]}: both nodes on {top.upper()}")
         copies = spice_number(params.get("m", "1"), f"{tokens[0]} m")
         other.append(PlainCapacitor(tokens[0], tuple(nodes), spice_number(value, tokens[0]) * copies))
 
-    return Array(tuple(switched[index] for index in CONTROLS), tuple(fixed), tuple(other))
+    return Array(tuple(switched[index] for index in CONTROLS), tuple(fixed), tuple(other), top, quiet)
 
 
 def _group(plate, index, devices):

@@ -79,7 +79,7 @@ def test_write_deck_reads_in_project_includes(tmp_path):
     text = deck.read_text()
     lines = text.splitlines()
     assert lines[1:3] == [".include /kit/header.spice", ".include /run/cells.spice"]
-    assert ".subckt sar_core" in text
+    assert "sar_ctrl_model d_cosim" in text and ".include harness.sp" not in text
     assert "$ROOT" not in text and 'sim_args=["./cosim0"]' in text
     assert (tmp_path / "run" / "cosim0").resolve() == (blocks.ROOT / "build" / "sar_ctrl.vvp").resolve()
     empty = tmp_path / "empty.sp"

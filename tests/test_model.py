@@ -7,7 +7,7 @@ import pytest
 from sarmodel.model import (BOLTZMANN, Comparator, Parameters, Side, code_edges, convert, decide, draw_mismatch,
                             linearity, measured_weights, run_seeds, side_from_array, tone, trace,
                             weights_alone)
-from sarmodel.netlist import MimMismatch, read_array
+from sarmodel.netlist import MimMismatch, read_array, read_core
 
 WEIGHTS = (423, 256, 148, 84, 48, 28, 16, 9, 5, 3, 2, 1)
 VREF = 1.2
@@ -15,6 +15,7 @@ ALPHA = 0.98
 UNIT_SIGMA = 4.7e-3 / 2.65
 NONE = np.zeros(12)
 CELL = (Path(__file__).resolve().parent.parent / "cells" / "sar_cdac.spice").read_text()
+CORE = (Path(__file__).resolve().parent / "cases" / "sar_core_flat.spice").read_text()
 
 
 def _side(units=WEIGHTS, alpha=ALPHA, capacitance=14.7e-12, held_error=(0.0,), droop_rate=0.0, sigma=0.0,
@@ -172,6 +173,16 @@ def test_side_from_array():
                            total_capacitance=14.7e-12)
     assert side.units[0] == 423 and side.mismatch_sigma[0] == pytest.approx(UNIT_SIGMA)
     assert side.units[10] == 3 and side.mismatch_sigma[10] == pytest.approx(UNIT_SIGMA / math.sqrt(2))
+
+
+def test_side_from_the_core_arrays():
+    # separate unit devices draw apart, so a weight of n units has the sigma of one device of mult n
+    core = read_core(CORE)
+    for array, units in ((core.p, (6, 4, 3, 2, 2, 1, 1, 1, 1, 1, 1, 1)), (core.n, (5, 4, 3, 2, 2, 1, 1, 1, 1, 1, 1, 1))):
+        side = side_from_array(array, MimMismatch(4.7e-3, 0.15e-6), step_per_unit=ALPHA / 1024,
+                               total_capacitance=1e-13)
+        assert side.units == tuple(float(unit) for unit in units)
+        assert side.mismatch_sigma == pytest.approx([UNIT_SIGMA / math.sqrt(unit) for unit in units])
 
 
 def test_side_from_array_takes_measured_weights():

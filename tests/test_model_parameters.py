@@ -13,28 +13,39 @@ from sarmeas import blocks, logs  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/continuous"
 
-# stand-ins for the extracted cells, with only the capacitors that the cross-check sums
-CELLS = """
-.subckt sar_bootstrap VDD VSS SAMPLE VIN VTOP
-Cw1 VTOP VSS 20f
-Cw2 VIN VSS 3f
-.ends sar_bootstrap
-.subckt sar_comparator VDD VSS CLK INP INN OUTP OUTN
-Cw1 INP VSS 5f
-.ends sar_comparator
-"""
+UNITS = np.array([423, 256, 148, 84, 48, 28, 16, 9, 5, 3, 2])
+PORTS = ("VDD VSS VREF VINP VINN CLK SAMPLE " + " ".join(f"CTRLP{index}" for index in range(10, -1, -1)) + " "
+         + " ".join(f"CTRLN{index}" for index in range(10, -1, -1)) + " COMP")
 
 
-def settings(tmp_path, cdac_text=None):
+def flat_core(units_p=UNITS, units_n=UNITS, extra=""):
+    """A flat sar_core with one MIM of m copies per weight, and 45 fF of wiring on each top plate.
+
+    The wiring is 20 fF to VSS, 20 fF to the switch's gate and 5 fF to the comparator, all of
+    it on nets that the coupling check passes over.
+    """
+    lines = [f".subckt sar_core {PORTS}"]
+    for side, units in (("p", units_p), ("n", units_n)):
+        top = f"top{side}"
+        for index, count in zip(range(10, -1, -1), units):
+            plate, gate = f"xdac{side}_plate{index}", f"ctrl{side}{index}_buf"
+            lines += [f"XC{side}{index} {top} {plate} sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult={count} m={count}",
+                      f"XMP{side}{index} {plate} {gate} VREF VREF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35",
+                      f"XMN{side}{index} {plate} {gate} VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15"]
+        lines += [f"XU{side} {top} VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5",
+                  f"XD{side} VSS {top} sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5",
+                  f"CW{side}1 {top} VSS 20f", f"CW{side}2 {top} xs{side}_gate 20f",
+                  f"CW{side}3 xcmp_int_{side} {top} 5f"]
+    return "\n".join(lines) + "\n" + extra + ".ends sar_core\n"
+
+
+def settings(tmp_path, core_text=None):
     header = tmp_path / "header.spice"
     header.write_text(f".include {KIT}/parameters_cap_nom.spice\n.temp 27\n")
     netlist = tmp_path / "cells.spice"
-    netlist.write_text((cdac_text or (ROOT / "cells/sar_cdac.spice").read_text()) + CELLS)
+    netlist.write_text((ROOT / "cells/sar_cdac.spice").read_text() + (core_text or flat_core()))
     return {"dir": str(tmp_path), "header": str(header), "netlist": str(netlist), "temp": "27",
             "vref": "1.2", "vcm": "0.6"}
-
-
-UNITS = np.array([423, 256, 148, 84, 48, 28, 16, 9, 5, 3, 2])
 
 
 def measured(step_per_unit=0.98 / 1024, weights_p=UNITS, weights_n=UNITS, alpha_n=0.98):
@@ -52,38 +63,60 @@ def measured(step_per_unit=0.98 / 1024, weights_p=UNITS, weights_n=UNITS, alpha_
 def test_parameters_follow_the_netlist_and_the_measured_attenuation(tmp_path):
     parameters, report, tables = model_parameters.build(settings(tmp_path), measured())
     assert parameters.p.units == pytest.approx((423, 256, 148, 84, 48, 28, 16, 9, 5, 3, 2, 1), rel=1e-12)
+    assert parameters.n.units == parameters.p.units
     assert report["alpha_weights_p"] == pytest.approx(0.98) and report["alpha_mismatch_pct"] == pytest.approx(0.0)
     assert report["weights_dnl_lsb"] < 1e-6
     assert report["top_coupling_ff"] == 0.0 and tables["top_coupling_net"] is None
+    assert report["top_coupling_p_ff"] == 0.0 and report["top_coupling_n_ff"] == 0.0
     assert tables["weights"][0] == ("weight_p_423", pytest.approx(423.0), 423)
     assert tables["weights"][-1] == ("weight_n_2", pytest.approx(2.0), 2)
     assert parameters.digital_weights == (423, 256, 148, 84, 48, 28, 16, 9, 5, 3, 2, 1)
     assert report["weight_disagreements"] == 0
     assert report["alpha_p"] == pytest.approx(0.98)
     assert report["unit_capacitance_ff"] == pytest.approx(14.045, rel=1e-3)
-    # 20 fF of estimated wiring in sar_core, 20 fF on the switch, 5 fF on the comparator
+    # 20 fF to VSS, 20 fF to the switch's gate and 5 fF to the comparator on TOPP
     assert report["top_plate_elements_ff"] == pytest.approx(45.0)
+    assert report["alpha_element_sum"] == pytest.approx(1024 * 14.045 / (1024 * 14.045 + 45), rel=1e-4)
     assert parameters.p.total_capacitance == pytest.approx(14.045e-15 * 1024 / 0.98, rel=1e-3)
     assert parameters.p.held_error[0] == pytest.approx(0.001, abs=1e-9)
 
 
+def test_the_element_sum_takes_every_plain_capacitor_on_topp(tmp_path):
+    extra = "CX1 topp topn 1f\nCX2 sample_buf topp 0.5f\nCX3 topp xdacp_plate3 2f\nCX4 topn VSS 7f\n"
+    _, report, _ = model_parameters.build(settings(tmp_path, flat_core(extra=extra)), measured())
+    # the plate's 2 fF belongs to the array, and TOPN's own wiring to the other side
+    assert report["top_plate_elements_ff"] == pytest.approx(46.5)
+
+
 def test_a_weight_short_in_the_netlist_counts_as_a_disagreement(tmp_path):
-    text = (ROOT / "cells/sar_cdac.spice").read_text().replace("mult=148 m=148", "mult=148 m=147")
-    steps = UNITS.copy()
-    steps[2] = 147
-    parameters, report, tables = model_parameters.build(settings(tmp_path, text), measured(weights_p=steps,
-                                                                                           weights_n=steps))
+    short = UNITS.copy()
+    short[2] = 147
+    parameters, report, tables = model_parameters.build(settings(tmp_path, flat_core(short, short)),
+                                                        measured(weights_p=short, weights_n=short))
     assert parameters.p.units[2] == pytest.approx(147) and parameters.digital_weights[2] == 148
-    assert report["weight_disagreements"] == 1
+    # one weight in each array
+    assert report["weight_disagreements"] == 2
     assert report["weights_dnl_lsb"] == pytest.approx(1.0, abs=0.01)
     assert tables["weights"][2] == ("weight_p_148", pytest.approx(147.0), 147)
+    assert tables["weights"][13] == ("weight_n_148", pytest.approx(147.0), 147)
+
+
+def test_each_side_keeps_its_own_unit_counts(tmp_path):
+    short = UNITS.copy()
+    short[2] = 147
+    parameters, report, tables = model_parameters.build(settings(tmp_path, flat_core(units_n=short)),
+                                                        measured(weights_n=short))
+    assert parameters.p.units[2] == pytest.approx(148) and parameters.n.units[2] == pytest.approx(147)
+    assert report["weight_disagreements"] == 1
+    assert tables["weights"][2][2] == 148 and tables["weights"][13][2] == 147
+    assert report["alpha_n"] == pytest.approx(0.98 / 1024 * 1023)
 
 
 def test_measured_weights_take_the_place_of_unit_counts(tmp_path):
-    # 1.5 fF from TOP to CTRL3's wire at 1.8/1.2 takes 0.16 unit of 14 fF from the 9-unit weight
+    # 1.5 fF from TOPP to CTRLP3's buffered wire at 1.8/1.2 takes 0.16 unit of 14 fF from the 9-unit weight
     steps = UNITS.astype(float)
     steps[7] -= 0.16
-    text = (ROOT / "cells/sar_cdac.spice").read_text().replace("\n.ends", "\nCC3 CTRL3 TOP 1.5f\n.ends")
+    text = flat_core(extra="CC3 ctrlp3_buf topp 1.5f\n")
     parameters, report, tables = model_parameters.build(settings(tmp_path, text), measured(weights_p=steps,
                                                                                            alpha_n=0.979))
     expected = steps / steps.sum() * UNITS.sum()
@@ -92,17 +125,38 @@ def test_measured_weights_take_the_place_of_unit_counts(tmp_path):
     assert parameters.p.units[11] == 1.0 and parameters.digital_weights[7] == 9
     assert report["weight_disagreements"] == 0
     assert report["alpha_mismatch_pct"] == pytest.approx((0.98 * steps.sum() / UNITS.sum() / 0.979 - 1) * 100)
-    assert report["top_coupling_ff"] == pytest.approx(1.5) and tables["top_coupling_net"] == "ctrl3"
+    assert report["top_coupling_ff"] == pytest.approx(1.5)
+    assert (tables["top_coupling_plate"], tables["top_coupling_net"]) == ("topp", "ctrlp3_buf")
     assert 0.05 < report["weights_dnl_lsb"] < 0.3
 
 
+@pytest.mark.parametrize("sample_p, ctrl_n, expected", [
+    ("0.3f", "0.2f", ("topp", "sample_buf", 0.3)),
+    ("0.1f", "0.2f", ("topn", "ctrln10_buf", 0.2)),
+])
+def test_the_larger_coupling_of_the_two_sides_is_reported(tmp_path, sample_p, ctrl_n, expected):
+    extra = f"CS1 topp sample_buf {sample_p}\nCS2 ctrln10_buf topn {ctrl_n}\nCS3 topn xcmp_int_n 3f\n"
+    _, report, tables = model_parameters.build(settings(tmp_path, flat_core(extra=extra)), measured())
+    assert (tables["top_coupling_plate"], tables["top_coupling_net"]) == expected[:2]
+    assert report["top_coupling_ff"] == pytest.approx(expected[2])
+    assert report["top_coupling_p_ff"] == pytest.approx(float(sample_p[:-1]))
+    assert report["top_coupling_n_ff"] == pytest.approx(0.2)
+
+
 def test_plain_capacitance_to_the_plates_belongs_to_the_array(tmp_path):
-    text = (ROOT / "cells/sar_cdac.spice").read_text().replace("\n.ends", "\nCF10 TOP PLATE10 10.24f\n.ends")
+    text = flat_core(extra="CF10 topp xdacp_plate10 10.24f\n")
     parameters, report, tables = model_parameters.build(settings(tmp_path, text), measured())
     assert report["top_plate_elements_ff"] == pytest.approx(45.0)
     assert report["mean_unit_ff"] == pytest.approx(report["unit_capacitance_ff"] + 0.01)
+    assert report["mean_unit_n_ff"] == pytest.approx(report["unit_capacitance_ff"])
     assert parameters.p.total_capacitance == pytest.approx(report["mean_unit_ff"] * 1e-15 * 1024 / 0.98)
+    assert parameters.n.total_capacitance == pytest.approx(report["unit_capacitance_ff"] * 1e-15 * 1024 / 0.98)
     assert report["top_coupling_ff"] == 0.0
+
+
+def test_a_netlist_without_the_core_fails(tmp_path):
+    with pytest.raises(ValueError, match="sar_core not found"):
+        model_parameters.build(settings(tmp_path, "* no core\n"), measured())
 
 
 def test_missing_block_results_fail_with_a_message(tmp_path):

@@ -5,14 +5,15 @@ from pathlib import Path
 
 import pytest
 
-from sarmodel.netlist import (MimMismatch, capacitors_on, mim_mismatch, read_array, read_rtl_weights,
-                              spice_number)
+from sarmodel.netlist import (SIDES, MimMismatch, capacitors_on, mim_mismatch, read_array, read_core,
+                              read_rtl_weights, spice_number)
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = (ROOT / "cells" / "sar_cdac.spice").read_text()
 RTL = (ROOT / "rtl" / "sar_ctrl.sv").read_text()
 FLAT = (ROOT / "tests" / "cases" / "sar_cdac_flat.spice").read_text()
 EXTRACTED = (ROOT / "tests" / "cases" / "sar_cdac_extracted.spice").read_text()
+CORE = (ROOT / "tests" / "cases" / "sar_core_flat.spice").read_text()
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 WEIGHTS = (423, 256, 148, 84, 48, 28, 16, 9, 5, 3, 2)
@@ -148,6 +149,130 @@ def _extracted_without(pattern):
 ])
 def test_broken_extraction_fails(text, message):
     with pytest.raises(ValueError, match=message):
+        read_array(text)
+
+
+# The flat core
+
+CORE_UNITS = {"p": (6, 4, 3, 2, 2, 1, 1, 1, 1, 1, 1), "n": (5, 4, 3, 2, 2, 1, 1, 1, 1, 1, 1)}
+
+
+def _core_body(text=CORE):
+    """The core's header, its element lines and its .ends line."""
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if not line.startswith(("*", ".subckt", "+")))
+    return lines[:start], lines[start:-1], lines[-1:]
+
+
+def test_core_weights_of_each_side():
+    core = read_core(CORE)
+    for side in SIDES:
+        array = core.side(side)
+        assert array.top == f"top{side}"
+        assert array.units == CORE_UNITS[side]
+        assert [capacitor.control for capacitor in array.switched] == list(range(10, -1, -1))
+        assert [capacitor.plate for capacitor in array.switched] == [f"xdac{side}_plate{index}"
+                                                                     for index in range(10, -1, -1)]
+        assert [capacitor.mult for capacitor in array.switched] == pytest.approx(CORE_UNITS[side])
+        # edge dummies, the bootstrap capacitors and the comparator's loads are left out
+        assert [capacitor.units for capacitor in array.fixed] == [1, 1]
+    assert core.p.plate_capacitance == pytest.approx(7.5e-15, rel=1e-9)
+    assert core.n.plate_capacitance == pytest.approx(4.5e-15, rel=1e-9)
+    # everything on TOPP but its plates: supplies, input, switch, comparator, TOPN and the counted nets
+    elements = (210 + 0.14 + 3.2 + 0.34 + 1.2 + 1.6 + 0.84 + 0.13 + 0.11 + 0.034 + 0.014 + 0.02) * 1e-15
+    assert core.p.other_capacitance - core.p.plate_capacitance == pytest.approx(elements, rel=1e-9)
+
+
+def test_core_coupling_counts_the_nets_that_switch():
+    core = read_core(CORE)
+    expected_p = {"ctrlp3_buf": 0.13, "ctrlp9": 0.11, "sample_buf": 0.034, "xcmp_clk_n": 0.014, "xdacn_plate10": 0.02}
+    expected_n = {"ctrln9_buf": 0.09, "xsp_gate": 0.05, "vinp": 0.04, "sample_buf": 0.034, "clk_cmp": 0.002}
+    for array, expected in ((core.p, expected_p), (core.n, expected_n)):
+        coupling = array.top_coupling()
+        assert set(coupling) == set(expected)
+        for net, value in expected.items():
+            assert coupling[net] == pytest.approx(value * 1e-15, rel=1e-9)
+    assert core.p.largest_top_coupling() == ("ctrlp3_buf", pytest.approx(0.13e-15, rel=1e-9))
+    assert core.n.largest_top_coupling() == ("ctrln9_buf", pytest.approx(0.09e-15, rel=1e-9))
+    assert core.largest_top_coupling() == ("topp", "ctrlp3_buf", pytest.approx(0.13e-15, rel=1e-9))
+
+
+def test_core_sides_are_read_apart():
+    reference = read_core(CORE)
+    # one unit off N's weight 8 and a larger coupling on TOPN leave P as it was
+    header, body, end = _core_body()
+    body = [line for line in body if not line.startswith("X25 topn xdacn_plate8 ")]
+    body = [line.replace("topn ctrln9_buf 9.0e-17", "topn ctrln9_buf 9.0e-16") for line in body]
+    core = read_core("\n".join(header + body + end))
+    assert core.p == reference.p
+    assert core.n.units == (5, 4, 2, 2, 2, 1, 1, 1, 1, 1, 1)
+    assert core.n.largest_top_coupling() == ("ctrln9_buf", pytest.approx(0.9e-15, rel=1e-9))
+
+
+def test_quiet_nets_only_count_on_their_own_side():
+    # TOPP's own switch gate is quiet for P, while the same net on TOPN counts
+    core = read_core(CORE)
+    assert "xsp_gate" not in core.p.top_coupling() and "xsp_gate" in core.n.top_coupling()
+    assert "vinp" not in core.p.top_coupling() and "vinp" in core.n.top_coupling()
+    # with every counted net but sample_buf gone, sample_buf is the largest on both sides
+    header, body, end = _core_body()
+    counted = ("ctrlp3_buf 1", "CTRLP9 topp", "xcmp_clk_n", "xdacn_plate10 2", "ctrln9_buf 9", "xsp_gate 5",
+               "VINP topn", "clk_cmp 2")
+    body = [line for line in body if not (line.startswith("Cw") and any(net in line for net in counted))]
+    core = read_core("\n".join(header + body + end))
+    assert core.largest_top_coupling() == ("topp", "sample_buf", pytest.approx(0.034e-15, rel=1e-9))
+    assert core.n.largest_top_coupling() == ("sample_buf", pytest.approx(0.034e-15, rel=1e-9))
+
+
+@pytest.mark.parametrize("ctrlp9, ctrln9, expected", [
+    ("1.1e-16", "9.0e-17", ("topp", "ctrlp3_buf", 0.13e-15)),
+    ("1.5e-16", "9.0e-17", ("topp", "ctrlp9", 0.15e-15)),
+    ("1.1e-16", "1.6e-16", ("topn", "ctrln9_buf", 0.16e-15)),
+    ("1.7e-16", "1.6e-16", ("topp", "ctrlp9", 0.17e-15)),
+])
+def test_largest_core_coupling_does_not_depend_on_order(ctrlp9, ctrln9, expected):
+    text = (CORE.replace("Cw10 CTRLP9 topp 1.1e-16", f"Cw10 CTRLP9 topp {ctrlp9}")
+            .replace("Cw22 topn ctrln9_buf 9.0e-17", f"Cw22 topn ctrln9_buf {ctrln9}"))
+    header, body, end = _core_body(text)
+    for ordered in (body, body[::-1]):
+        top, net, value = read_core("\n".join(header + ordered + end)).largest_top_coupling()
+        assert (top, net) == expected[:2] and value == pytest.approx(expected[2], rel=1e-9)
+
+
+def _core_without(pattern):
+    return _dropped(pattern, CORE)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "sar_core not found"),
+    (CORE.replace(".subckt sar_core", ".subckt sar_core_old"), "sar_core not found"),
+    (CORE.replace(".ends sar_core", ""), "not closed"),
+    (CORE.replace("topn", "top_n"), "no net TOPN"),
+    (CORE.replace("Cw9 topp ctrlp3_buf 1.3e-16", "Cw9 topp ctrlp3_buf 1.3e-1.6"), "cw9: '1.3e-1.6' is not a number"),
+    (CORE.replace("Cw22 topn ctrln9_buf 9.0e-17", "Cw22 topn ctrln9_buf"), "cw22: no nodes or no model|two nodes"),
+    (CORE.replace("X121 topp xsp_gate VINP VSS", "X121 topp xsp_gate VINP"), "x121: a transistor has four"),
+    (CORE.replace("X101 xdacn_plate5 ctrln5_buf", "X101 xdacn_plate5 ctrlp5_buf"), "CTRLP5_BUF drives two plates"),
+    (CORE.replace("X0 topp xdacp_plate7", "X0 topp xdacn_plate7"), "x0: plate xdacn_plate7 has no driver"),
+    (CORE.replace("X13 topp xdacp_plate5", "X13 xdacp_plate5 VSS"),
+     "x13: a capacitor between xdacp_plate5 and vss, not on TOPP"),
+    (CORE.replace("X55 xcmp_int_p VDD", "X55 a_1020_n88# VDD"), "x55: a capacitor between a_1020_n88# and vdd"),
+    (CORE.replace("xsp_bottom sky130_fd_pr__cap_mim_m3_1 l=2.5", "xsp_bottom sky130_fd_pr__cap_mim_m3_1 l=2,5"),
+     "x53 l: '2,5' is not a number"),
+    (_core_without(r"X\d+ \S+ ctrln9_buf "), "plate xdacn_plate9 has no driver"),
+    (_core_without(r".*xdacn_plate2"), "CTRLN2_BUF drives no plate"),
+    (CORE.replace("X12 xdacp_plate8 topp sky130_fd_pr__cap_mim_m3_1 l=2.5 w=2.5",
+                  "X12 xdacp_plate8 topp sky130_fd_pr__cap_mim_m3_1 l=2.5 w=3"), "plate xdacp_plate8 holds"),
+])
+def test_broken_core_fails(text, message):
+    with pytest.raises(ValueError, match=message):
+        read_core(text)
+
+
+def test_the_array_reader_places_no_foreign_capacitor():
+    # the core's other blocks are only known in the core, so a stray MIM in the array still fails
+    text = _replaced("XCDUMMY TOP VSS",
+                     "XBOOT XSP_BOOT XSP_BOTTOM sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5\nXCDUMMY TOP VSS")
+    with pytest.raises(ValueError, match="xboot: a capacitor between xsp_boot and xsp_bottom, not on TOP"):
         read_array(text)
 
 

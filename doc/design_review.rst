@@ -26,7 +26,8 @@ arrays, the drawn core, the self-timed mode and the controller's power was read.
      - medium
      - Units of 2.5 x 2.5 um (14.0 fF at tt, 11.6 fF at cap low) and a top-plate parasitic
        budget of 0.3 pF per side, so alpha is at least 0.975.
-     - ``range_margin_lsb`` of the converter bench at every corner, and the dc_codes row.
+     - ``range_margin_lsb`` of the converter bench at every corner, and the dc_codes row, on the
+       core extracted whole (its TOP channels are 1 um metal4 over a VSS plane).
    * - R2
      - The code-setting comparisons run at 1.16 to 1.18 V CM, where the input pair's gm/I_D is
        about a third of its value at 0.6 V, so noise measured at 0.6 V reads low.
@@ -184,7 +185,8 @@ arrays, the drawn core, the self-timed mode and the controller's power was read.
        failed nothing until a code clipped.
      - medium
      - Rows of the project's own at every corner.
-     - Rows ``range_margin`` (at least 12 LSB) and ``vtop_min`` (at least -0.1 V).
+     - Rows ``range_margin`` (at least 12 LSB) and ``vtop_min`` (at least -0.1 V), simulated on
+       the core extracted whole.
    * - R22
      - cdac_settle took its reference 299 ns after the step with the comparator held in reset,
        so the error at 55 ns was the comparator's floating tail still pulling the plate (about
@@ -221,11 +223,14 @@ arrays, the drawn core, the self-timed mode and the controller's power was read.
        weight by (VDD/VREF) C_c, 0.142 unit per fF at ff_hot; unit counts never see it.
      - serious
      - The array keeps every switching net out of TOP's halo (CTRL inputs and drivers below the
-       array, TOP leaving at the top). The model measures every weight of both arrays on the
-       core with the comparator in reset and converts with the measured weights; the unit
-       counts are printed beside them.
-     - Rows ``model_top_coupling`` (at most 0.2 fF from TOP to a net other than the plates,
-       VSS and VREF) and ``model_weights_dnl``.
+       array, TOP leaving at the top). In the drawn core the TOP channels run on metal4 over a
+       VSS plane with VSS lines beside them, the switches' risers cross their own channels over
+       a VSS strip, and every buffer and clock wire stays above the switches or below the
+       arrays. The model measures every weight of both arrays on the extracted core with the
+       comparator in reset and converts with the measured weights; the unit counts are printed
+       beside them.
+     - Rows ``model_top_coupling`` (at most 0.2 fF from either top plate to a switching net of
+       the whole extracted core) and ``model_weights_dnl``; fault ``core_ctrl_crossed``.
    * - R27
      - With every weight within 0.25 unit, errors add at a code edge, so a limit per weight does
        not bound DNL; Magic also counts about 0.9 fF of metal4 over each unit's own plate
@@ -235,5 +240,5 @@ arrays, the drawn core, the self-timed mode and the controller's power was read.
        its 1024 units, and the extraction of one unit was read before the array was drawn. A
        metal4 strap in every other column gap with a VSS band under it keeps the tracks' share
        of the coupling small.
-     - Row ``model_weights_dnl`` (at most 0.3 LSB) at every corner; fault
-       ``cdac_every_gap_strapped``; tests/test_cdac_layout.py.
+     - Row ``model_weights_dnl`` (at most 0.3 LSB) at every corner, on the weights measured on
+       the core extracted whole; fault ``cdac_every_gap_strapped``; tests/test_cdac_layout.py.

@@ -32,105 +32,121 @@ Full scale is ±1.2 V differential (1 LSB = 2.34 mV) around a 0.6 V common mode,
 The full datasheet, with every row at every corner, the ports and timing, the offset and gain
 spread, the power split, the areas and the plots, is [doc/datasheet.md](doc/datasheet.md).
 
-The comparator, the SR latch, the bootstrapped switch and both arrays are drawn, and every bench
-simulates their extracted netlists (capacitance only). The kit's buffers and clock gate are
-simulated from the kit's own layouts, extracted. The core itself is not drawn yet: sar_core is a
-netlist that joins the extracted cells, and the wiring from each array's TOP exit to its switch and
-the comparator is an estimate of 20 fF a side. signoff therefore labels the converter, tone,
-sampler, model and agreement rows extracted, although that wiring is still estimated. The figures
-below come from one whole run of `.ci/run` on a clean clone of revision 6ee14e3 (every
-configuration's sign-off at once, 1181 s wall and 114 CPU minutes on 8 cores). The converter and the
-tone run on transistors with the controller in ngspice's d_cosim on Icarus. The model takes its
-parameters from block runs of the same netlists at the same corner. Corners are tt (1.8 V, 27 °C),
-ss_cold (1.62 V, -40 °C), ss_hot (1.62 V, 125 °C) and ff_hot (1.98 V, 125 °C).
+Every analog block is drawn, and so is the core that joins them: sar_core is one cell with a LEF
+(346.3 × 257.6 µm). The converter, tone, sampler, model and agreement benches simulate the core
+extracted whole and flat (capacitance only), with both arrays, both switches, the comparator, the
+latch and the kit's buffers and clock gate as drawn in it, so signoff labels their rows extracted
+and no wiring is estimated any more. That was confirmed in the run folders: the netlist that the
+converter simulates holds one flat sar_core with all 2,316 MIM devices of the drawn cells and no
+instance of another drawn cell. The figures below come from one whole run of `.ci/run` on a clean
+clone of revision dcabf7d (every configuration's sign-off at once on 8 cores). Every bench of that run had finished when this was written, and
+its figures are below. The run passed (every configuration PASS except sar_bootstrap's open stress row, all planted faults caught). The converter and the tone run on transistors with the controller in ngspice's d_cosim
+on Icarus. The model takes its parameters from block runs of the same extracted core at the same
+corner. Corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C), ss_hot (1.62 V, 125 °C) and ff_hot
+(1.98 V, 125 °C).
 
 | Row (limit) | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| dc_codes, worst of six DC inputs after endpoint fit (≤ 2 LSB) | extracted cells, core wiring estimated | 0.40 | 0.40 | 0.40 | 0.60 |
-| startup, first conversion after power-up (≤ 2 LSB) | extracted cells, core wiring estimated | 0.13 | 0.71 | 0.71 | 0.45 |
-| Gain error, untrimmed (%) | extracted cells, core wiring estimated | +1.87 | +1.46 | +1.46 | +2.08 |
-| range_margin, ±95% codes from the ends (≥ 12 LSB) | extracted cells, core wiring estimated | 16 | 18 | 18 | 15 |
-| vtop_min, lowest top plate after reset (≥ -0.1 V) | extracted cells, core wiring estimated | 0.021 | 0.001 | 0.022 | 0.018 |
-| tone_tt, worst error against the fitted sine (≤ 2 LSB) | extracted cells, core wiring estimated | 0.43 | | | |
-| power_tt, VDD and VREF at 500 kS/s (≤ 150 µW, stretch 80) | extracted cells, core wiring estimated | 17.3 µW | | | |
-| sampler_sfdr at 238.3 kHz, -1 dBFS (≥ 66 dB) | extracted cells, core wiring estimated | 103.9 | 108.7 | 105.9 | 93.3 |
+| dc_codes, worst of six DC inputs after endpoint fit (≤ 2 LSB) | extracted core | 0.40 | 0.40 | 0.40 | 0.002 |
+| startup, first conversion after power-up (≤ 2 LSB) | extracted core | 0.13 | 0.29 | 0.29 | 0.02 |
+| Gain error, untrimmed (%) | extracted core | +1.87 | +1.67 | +1.67 | +2.28 |
+| range_margin, ±95% codes from the ends (≥ 12 LSB) | extracted core | 16 | 17 | 17 | 14 |
+| vtop_min, lowest top plate after reset (≥ -0.1 V) | extracted core | 0.021 | 0.001 | 0.022 | 0.018 |
+| tone_tt, worst error against the fitted sine (≤ 2 LSB) | extracted core | 0.34 | | | |
+| power_tt, VDD and VREF at 500 kS/s (≤ 150 µW, stretch 80) | extracted core | 17.3 µW | | | |
+| sampler_sfdr at 238.3 kHz, -1 dBFS (≥ 66 dB) | extracted core | 102.4 | 106.7 | 105.8 | 93.8 | |
 | comparator_noise, worse CM (≤ 0.5 mV) | extracted, .noise estimate | | | 0.165 | 0.191 |
-| comparator_offset, sigma of 40 seeds (≤ 5 mV) | extracted | 2.67 mV | | | |
-| model_sndr, mean of 40 seeds (≥ 58 dB, stretch 60) | model | 60.76 | 60.95 | 60.78 | 60.24 |
-| model_dnl, worst of 40 seeds (≤ 0.7 LSB) | model | 0.26 | 0.22 | 0.23 | 0.33 |
-| model_missing_codes, sum of 40 seeds (0) | model | 0 | 0 | 0 | 0 |
-| model_weights_dnl, measured weights alone (≤ 0.3 LSB) | model | 0.069 | 0.060 | 0.057 | 0.077 |
-| model_alpha_match, α_p against α_n (≤ 0.1%) | model | 0.0032 | 0.0027 | 0.0023 | 0.0027 |
-| model_top_coupling, TOP to a foreign net (≤ 0.2 fF) | extracted array | 0 | 0 | 0 | 0 |
-| model_agreement, six DC codes (≤ 2 LSB) | model and extracted cells | 0 | 0 | 0 | 0 |
+| comparator_offset, sigma of 40 seeds (≤ 5 mV) | extracted | 2.68 mV | | | |
+| model_sndr, mean of 40 seeds (≥ 58 dB, stretch 60) | model | 60.72 | 61.01 | 60.87 | 60.51 | |
+| model_dnl, worst of 40 seeds (≤ 0.7 LSB) | model | 0.28 | 0.23 | 0.23 | 0.34 | |
+| model_missing_codes, sum of 40 seeds (0) | model | 0 | 0 | 0 | 0 | |
+| model_weights_dnl, measured weights alone (≤ 0.3 LSB) | model | 0.070 | 0.058 | 0.056 | 0.077 | |
+| model_alpha_match, α_p against α_n (≤ 0.1%) | model | 0.0022 | 0.0018 | 0.0015 | 0.0016 | |
+| model_top_coupling, top plate to a switching net (≤ 0.2 fF) | extracted core | 0.034 | 0.034 | 0.034 | 0.034 | |
+| model_agreement, six DC codes (≤ 2 LSB) | model and extracted core | 0 | 0 | 0 | 0 | |
 | logic_bench failures (0), logic_codes (≥ 1024), logic_reset (0) | RTL in Icarus | 0, 1024, 0 | | | |
 | flow_routed (0), flow_setup and flow_hold slack (≥ 0 ns) | routed netlist | 0, 2.38, 0.14 | | | |
 | Controller power at 8 MHz, reported | routed netlist | 56 µW | | | |
 
-The power splits into 9.3 µW from VDD and 7.9 µW from VREF. VREF charges the plates' wiring as
-well as the units, which is why it rose from 5.5 µW with the schematic arrays. The gain error is
-positive because the DAC steps are scaled by the top-plate attenuation α = C_array/(C_array + C_par)
-while the input is not. The model measures α electrically on the top plate (0.979 to 0.985) and
-prints the sum of the netlist's capacitors beside it as a cross-check.
+The power splits into 9.3 µW from VDD and 7.95 µW from VREF. The gain error is positive because
+the DAC steps are scaled by the top-plate attenuation α = C_array/(C_array + C_par) while the input
+is not. The model measures α electrically on each top plate (0.9781 to 0.9844) and prints the sum of the
+extracted core's capacitors on TOPP beside it as a cross-check. Measured that way, each top plate
+carries 284.8 to 287.4 fF (P) and 287.1 to 288.1 fF (N) at tt besides its array, within the 0.3 pF budget; the gain
+error and the range margin moved by about 0.2% and 1 LSB from the estimate of 20 fF of wiring that
+the core had before it was drawn.
 
 The model also measures every weight of both arrays on its top plate, one weight at a time from one
 held input with the comparator in reset, and converts with those weights in place of the unit
 counts read from the netlist, which stay as the cross-check. A coupling from TOP to a switching
 wire shrinks the weight that switches with it, and only the measurement sees that. At tt, on the
-extracted arrays (the model bench of the run above, both sides within 0.003 unit of each other):
+extracted core (the model bench of the run above, both sides within 0.002 unit of each other):
 
 | Weight (units) | 423 | 256 | 148 | 84 | 48 | 28 | 16 | 9 | 5 | 3 | 2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| Measured, P side | 422.850 | 256.032 | 147.989 | 84.014 | 48.016 | 28.027 | 16.019 | 9.022 | 5.013 | 3.012 | 2.006 |
+| Measured, P side | 422.851 | 256.032 | 147.990 | 84.013 | 48.016 | 28.026 | 16.021 | 9.022 | 5.013 | 3.011 | 2.006 |
 
 The MSB reads 0.15 unit low. It holds every unit beside the dummy ring, and a unit there
 extracted with about 0.01 to 0.02 fF less of the TOP mesh beside it than one inside (the unit-cell
-extractions made while the array was drawn), which accounts for about 0.1 unit. The measured weights alone give 0.057 to 0.077 LSB of DNL. The
-comparator's project rows (decision time, nominal offsets, int_p/int_n balance) are in the
-datasheet.
+extractions made while the array was drawn), which accounts for about 0.1 unit. The measured
+weights alone give 0.056 to 0.077 LSB of DNL. The netlist's reader finds at most 0.034 fF from either top
+plate to a net that switches during a conversion (sample_buf, at every corner), against 0.2 fF. The comparator's
+project rows (decision time, nominal offsets, int_p/int_n balance) are in the datasheet.
 
-The drawn cells have their own configurations (kind analog), each with DRC in the kit's KLayout
-deck and in Magic, LVS and the cell's own rows at the four corners (same run):
+The drawn cells and the core have their own configurations (kind analog), each with DRC in the
+kit's KLayout deck and in Magic, LVS and the cell's own rows at the four corners, and the core's
+with its LEF check (same run):
 
 | Cell | Area (µm²) | Row (limit) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| sar_comparator | 1183 | comparator_decision (≤ 30 ns) | 15.8 | 26.6 | 24.6 | 11.5 |
+| sar_comparator | 1183 | comparator_decision (≤ 30 ns) | 16.0 | 26.8 | 24.8 | 11.6 |
 | | | comparator_noise (≤ 0.5 mV) | | | 0.165 | 0.191 |
 | sar_latch | 15.1 | latch_delay (≤ 2 ns) | 0.21 | 0.33 | 0.29 | 0.16 |
 | | | latch_hold (≤ 50 mV) | 20.7 | 27.6 | 22.6 | 23.4 |
-| sar_bootstrap (one side) | 1441 | bootstrap_ron (≤ 150 Ω) | 52.1 | 59.1 | 88.5 | 58.3 |
-| | | bootstrap_droop (≤ 0.5 LSB) | 0 | 0.0004 | 0.0124 | 0.0154 |
+| sar_bootstrap (one side) | 1444 | bootstrap_ron (≤ 150 Ω) | 52.2 | 59.2 | 88.7 | 58.4 |
+| | | bootstrap_droop (≤ 0.5 LSB) | 0.0004 | 0.0004 | 0.0128 | 0.0149 |
 | | | bootstrap_stress (≤ 1.98 V) | 1.86 | 1.80 | 1.76 | 2.03, open |
 | sar_cdac (one side) | 29605 | cdac_settle (≤ 0.25 LSB) | 0.0067 | 0.042 | 0.030 | 0.0059 |
+| sar_core | 89202 | core_held_offset (±0.25 LSB) | 1.6e-5 | 0.9e-5 | 1.3e-5 | 4.6e-5 |
+| | | core_alpha_match (≤ 0.1%) | 0.0025 | 0.0021 | 0.0020 | 0.0024 |
 
 bootstrap_stress is the one open row (signoff/pending): at ff_hot the supply itself is 1.98 V, and
 switching nodes overshoot their rail by a few tens of millivolts at their input's edge, so
-sar_bootstrap's sign-off ends OPEN. The others end PASS.
+sar_bootstrap's sign-off ends OPEN. The others end PASS. The core's rows compare its two sides:
+core_held_offset reads TOPP less TOPN held at zero input before the first comparison, and
+core_alpha_match compares the two sides' 423-unit steps from a held vcm with the comparator in
+reset.
 
-Five planted faults run in every sign-off of the main configuration, each on a patched copy.
-comparator_narrow_pair enters the input pair 3.2 µm wide instead of 32 µm and is caught by
-comparator_decision with the layout rebuilt; comparator_no_dummies leaves the pair's dummy
-fingers out of the layout script and is caught by the test of the drawn pair;
-core_ctrl_crossed crosses the P array's CTRL6 and CTRL5 inputs in the core's netlist and is caught
-by model_dnl, because the model measures each weight through the core's CTRL inputs;
+Six planted faults run in every sign-off, each on a patched copy. comparator_narrow_pair enters
+the input pair 3.2 µm wide instead of 32 µm and is caught by comparator_decision with the layout
+rebuilt; comparator_no_dummies leaves the pair's dummy fingers out of the layout script and is
+caught by the test of the drawn pair; core_ctrl_crossed crosses the P array's CTRL6 and CTRL5 at
+the core's inputs, in its netlist and in its drawn pin labels alike so that LVS still passes, and is
+caught by model_dnl, because the model measures each weight through the core's CTRL inputs;
 cdac_every_gap_strapped draws the array's TOP straps in every column gap instead of every other
 one, which keeps LVS clean but makes each weight's coupling follow its track length, and is caught
-by model_weights_dnl with the layout rebuilt; and ctrl_weight_swapped types the controller's 84
-weight as 48 and is caught by the controller's bench.
+by model_weights_dnl with the layout rebuilt; core_wide_topn draws the N side's top-plate channel
+in the core 4 µm wide instead of 1 µm, about 20 fF more on TOPN alone, and is caught by sar_core's
+own core_alpha_match; and ctrl_weight_swapped types the controller's 84 weight as 48 and is caught
+by the controller's bench.
 
-With the arrays extracted, each converter run in that CI run took 370 to 450 s of ngspice time a
-corner (170 s in a `signoff sim` run at tt on revision 1a32ed5 under a lighter load), the agreement bench's converter the same, the tone at tt
-910 s (the critical path), the sampler about 170 s a corner, the model's block runs 110 to 160 s a
-corner and the five faults 239 s together. Its 114 CPU minutes stay under the 200 that fit CI's 120
-minutes on a 2-core machine.
+On the core extracted whole, single-bench runs at tt in this work took 584 s of CPU for the
+converter, 1160 s for the tone and 640 s for the sampler at their earlier settings, against about
+370, 910 and 170 s with the cells extracted apart. The converter and the tone now run at reltol 1e-3
+and the sampler's tone without a step limit, which gave the same codes and figures (doc/failures.md)
+in about 390, 490 and 180 s. With those, the whole CI run on dcabf7d still took 2680 s of wall time
+and 289 CPU minutes on 8 cores, over the 200 CPU minutes that fit CI's 120 minutes on a 2-core
+machine; the main configuration (four converter, agreement and sampler runs, then its faults) is
+the critical path.
 
-Every block's shortest bench also held its rows at the four crossings of process, supply,
-temperature and passives on revision 078b2cc, with the arrays schematic (doc/crossings.md, from
-`make crossings`). Over 8 mismatch seeds at tt on that revision the converter's untrimmed offset had
-a standard deviation of 0.89 LSB (mean -0.25 LSB), in line with the comparator's 2.67 mV offset
-sigma (doc/mismatch.md, from `make mismatch`). Neither record has been rerun on the drawn arrays.
-The converter through a bond wire and an on-chip grid (1 nH and 1.1 Ω, `make supply`,
-doc/supply.md, on the drawn arrays) gives the same seven codes as with an ideal supply.
+Every block's shortest bench, the core's included, also held its rows at the four crossings of
+process, supply, temperature and passives on the drawn core (revision 981ae93, doc/crossings.md,
+from `make crossings`). Over 8 mismatch seeds at tt on the drawn core (revision 3781e59, whose
+converter deck and layout equal those of the run above) the converter's untrimmed offset had a
+standard deviation of 1.00 LSB (mean -0.81 LSB), in line with the comparator's 2.68 mV offset sigma
+(doc/mismatch.md, from `make mismatch`). The converter through a bond wire and an on-chip grid
+(1 nH and 1.1 Ω, `make supply`, doc/supply.md) gave the same seven codes as with an ideal supply on
+the drawn arrays with the core's wiring estimated; that record has not been rerun on the drawn core.
 
 ## Layout
 
@@ -158,6 +174,35 @@ beside it, so the unit is the array's extracted total over its 1024 units.
 tests/test_cdac_layout.py reads the closed ring, the 1024 units on TOP, each weight's unit count
 and each centroid from the GDS.
 
+The core (sar_core, 346.3 × 257.6 µm) is drawn by layout/sar_core.tcl, which reads the four cells'
+GDS and the positions of their pins, so it follows them when they are redrawn. The two arrays sit
+side by side with their drivers down, the N array the P array mirrored about the comparator's axis,
+so every CTRL enters from the bottom edge through a row of the kit's buf_1 cells with a tap beside
+each and fill between them. Each array's TOP leaves its top edge on metal4, rises to its switch
+above, and runs as a 1 µm metal4 channel to the comparator's input riser on the axis, over a metal3
+VSS plane that joins both arrays' rings and beside VSS lines on metal4; the two channels are mirror
+images, so TOPP and TOPN have the same length. The switches are mirrored too, with their SAMPLE pins
+facing the comparator. The latch sits over the comparator and a short kit row over it holds the
+clock gate (or2_4), the SAMPLE buffer (buf_4) and the COMP buffer (buf_2). CLK, SAMPLE, COMP, VINP
+and VINN leave the top edge, the CTRL pins the bottom edge, VREF the left edge on metal4, and VDD and
+VSS run on metal5 trunks at the right and left edges with straps across the top; metal5 stays off
+the arrays. No wire that switches during a conversion comes within Magic's 8 µm coupling halo of
+either top plate: the clock and SAMPLE wiring stays above the switches and the CTRL wiring below the
+arrays. The comparator's and the switch's own pins reach their cells' edges (the input risers on
+metal4 over VSS shields where they pass a clock wire), and the script writes the LEF with Magic's
+`lef write -hide`. Its pins, from build/layout/sar_core.lef (coordinates from the comparator's axis):
+
+| Pin | Layer | Edge |
+|---|---|---|
+| VDD | met5 | right (trunk, x 170 to 173) |
+| VSS | met5 | left (trunk, x -173 to -170) |
+| VREF | met4 | left (y 16.9 to 18.0) |
+| VINP, VINN | met4 | top (x -84.8 and +84.8) |
+| CLK, SAMPLE, COMP | met3 | top (x -9.9, -7.1, -2.1) |
+| CTRLP10 to CTRLP0, CTRLN10 to CTRLN0 | met2 | bottom (x -159.0 to -15.0 and +157.1 to +13.1) |
+
+![sar_core](doc/layout/sar_core.png)
+
 | sar_comparator | sar_latch |
 |---|---|
 | ![sar_comparator](doc/layout/sar_comparator.png) | ![sar_latch](doc/layout/sar_latch.png) |
@@ -170,7 +215,7 @@ and each centroid from the GDS.
 
 | Path | Contents |
 |---|---|
-| `cells/` | One SPICE subcircuit a block: sar_bootstrap, sar_cdac, sar_comparator, sar_latch, and the top level sar_core that the benches include |
+| `cells/` | One SPICE subcircuit a block: sar_bootstrap, sar_cdac, sar_comparator, sar_latch, and the core sar_core that joins them as drawn |
 | `layout/` | One Magic script a drawn cell, and the renderer of the layout pictures |
 | `rtl/` | The controller sar_ctrl and its d_cosim shell |
 | `flow/` | The controller's OpenROAD flow settings (sky130_fd_sc_hd, 125 ns, slow and fast corners) and its per-corner timing script |
@@ -192,7 +237,7 @@ that failed stands in `signoff/pending`.
 
 ```
 make converter   # installs the Python packages, builds the controller and the layouts, converts at typical
-make layout      # draws the comparator, latch, switch and array into build/layout/
+make layout      # draws the comparator, latch, switch, array and the core (with its LEF) into build/layout/
 make test        # the tests, then signoff run on every configuration in signoff/, all at once
 make crossings   # outside CI: each block's shortest bench at the crossings (doc/crossings.md)
 make mismatch    # outside CI: the converter at tt over 8 mismatch seeds (doc/mismatch.md)

@@ -7,12 +7,11 @@ bootstrapped switches and resolves it in twelve comparisons on sub-radix-2 integ
 needed, and a wrong decision at any of the first ten comparisons is corrected by the later ones. The
 IP is specified from 1.62 to 1.98 V and from -40 to 125 °C.
 
-The IP is delivered as SPICE subcircuits (cells/), four drawn cells (comparator, SR latch,
-bootstrapped switch and capacitor array, built by `make layout`) and the synthesisable controller
-rtl/sar_ctrl.sv. The core that joins the drawn cells is not drawn yet. It is a netlist
-(cells/sar_core.spice), and the wiring from each array's TOP exit to its switch and the comparator
-is an estimate of 20 fF a side, so the converter rows below run on extracted cells with that wiring
-estimated.
+The IP is delivered as SPICE subcircuits (cells/), the analog core drawn as one cell with its LEF
+(sar_core, built with its four drawn cells by `make layout` into build/layout/sar_core.gds and
+build/layout/sar_core.lef) and the synthesisable controller rtl/sar_ctrl.sv, which is placed beside
+the core and drives its CTRL, SAMPLE and CLK pins. The converter rows below run on the core
+extracted whole.
 
 ## Ports
 
@@ -27,6 +26,24 @@ estimated.
 | VALID | output | High for one clock when a new CODE is registered |
 
 The controller runs on a logic supply of its own, so its power is not in the converter's figure.
+
+The core's own pins are listed in its LEF (Magic's `lef write -hide`, so every other shape is under
+one obstruction a layer). Coordinates are in µm from the core's origin, which lies on the comparator's
+axis; the cell spans -173.2 to 173.1 in x and -3.65 to 253.9 in y (346.3 × 257.6 µm, 89,202 µm²).
+
+| Pin | Layer | Edge | Where (x) | Function |
+|---|---|---|---|---|
+| VDD | met5 | right | 170.0 to 173.0, trunk from y = 3.3 to the top edge | Supply of the switches, comparator, latch and buffers |
+| VSS | met5 | left | -173.0 to -170.0; the trunk runs the full height, and the LEF's pin covers it from y = 187 to the top edge | Ground |
+| VREF | met4 | left | strap at y = 16.9 to 18.0 | Reference of the bottom-plate drivers |
+| VINP, VINN | met4 | top | -84.8 and +84.8, 1 µm wide | Inputs, straight above each switch |
+| CLK, SAMPLE | met3 | top | -9.9, -7.1 | Clock and the controller's SAMPLE, into the core's clock gate and sample buffer |
+| COMP | met3 | top | -2.1 | Decision, from the core's output buffer |
+| CTRLP10 to CTRLP0 | met2 | bottom | -159.0 to -15.0, 14.3 µm apart | P array's controls, into the core's buffers |
+| CTRLN10 to CTRLN0 | met2 | bottom | +157.1 to +13.1 | N array's controls, mirrored |
+
+The pins carry no DIRECTION or USE in the LEF; the table above gives them.
+
 
 ## Timing
 
@@ -47,14 +64,13 @@ plates at VSS; two clocks after its release the first frame begins.
 ## Performance
 
 Every row of the specification and of the project at each corner, from one whole sign-off run
-(`make test` in `.ci/run` on a clean clone of revision 6ee14e3; the table is rewritten by
+(`make test` in `.ci/run` on a clean clone of revision dcabf7d; the table is rewritten by
 `make datasheet` from such a run). Corners: tt (1.8 V,
 27 °C), ss_cold (1.62 V, -40 °C), ss_hot (1.62 V, 125 °C) and ff_hot (1.98 V, 125 °C), with VREF =
-1.2 V and a 0.6 V common mode. "Extracted cells, core wiring estimated" means the comparator, latch,
-switches and arrays extracted from their layouts (capacitance only), the kit's buffers extracted from
-the kit's layouts, and 20 fF of estimated wiring on each top plate between them; the controller runs
-in ngspice's d_cosim on Icarus. The model takes its parameters from block runs of the same netlists at
-the same corner. Comparator noise is a .noise estimate, because ngspice has no periodic noise
+1.2 V and a 0.6 V common mode. "Extracted core" means sar_core extracted whole and flat from its
+layout (capacitance only), with both arrays, both switches, the comparator, the latch and the kit's
+buffers and clock gate as drawn in it; the controller runs in ngspice's d_cosim on Icarus. The model
+takes its parameters from block runs of the same extracted core at the same corner. Comparator noise is a .noise estimate, because ngspice has no periodic noise
 analysis. The controller's bench and its flow know no corner, so their rows sit under tt, and the
 comparator's offset is the sigma of 40 mismatch seeds at tt.
 
@@ -62,21 +78,21 @@ comparator's offset is the sigma of 40 mismatch seeds at tt.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| dc_codes | ≤ 2 | LSB | 0.4 | 0.4 | 0.3998 | 0.5983 | extracted cells, core wiring estimated |
-| startup | ≤ 2 | LSB | 0.1316 | 0.7105 | 0.7104 | 0.4459 | extracted cells, core wiring estimated |
-| offset_error | reported | LSB | 0 | 0 | 0 | -0.0002 | extracted cells, core wiring estimated |
-| gain_error | reported | % | 1.871 | 1.46 | 1.46 | 2.079 | extracted cells, core wiring estimated |
-| tone_tt | ≤ 2 | LSB | 0.4311 |  |  |  | extracted cells, core wiring estimated |
-| power_tt | ≤ 150 | uW | 17.3 |  |  |  | extracted cells, core wiring estimated |
-| power_stretch | ≤ 80 (stretch) | uW | 17.3 |  |  |  | extracted cells, core wiring estimated |
-| comparator_noise | ≤ 0.5 | mV rms |  |  | 0.1655 | 0.1914 | extracted, .noise estimate |
-| comparator_offset | ≤ 5 | mV | 2.671 (σ of 40) |  |  |  | extracted |
-| sampler_sfdr | ≥ 66 | dB | 103.9 | 108.7 | 105.9 | 93.26 | extracted cells, core wiring estimated |
-| model_sndr | ≥ 58 | dB | 60.76 | 60.95 | 60.78 | 60.24 | model |
-| model_sndr_stretch | ≥ 60 (stretch) | dB | 60.76 | 60.95 | 60.78 | 60.24 | model |
-| model_dnl | ≤ 0.7 | LSB | 0.2622 | 0.2238 | 0.2256 | 0.3322 | model |
+| dc_codes | ≤ 2 | LSB | 0.4 | 0.4 | 0.4001 | 0.0022 | extracted core |
+| startup | ≤ 2 | LSB | 0.1316 | 0.2894 | 0.2893 | 0.0249 | extracted core |
+| offset_error | reported | LSB | 0 | 0 | 0 | -0.0002 | extracted core |
+| gain_error | reported | % | 1.871 | 1.665 | 1.665 | 2.284 | extracted core |
+| tone_tt | ≤ 2 | LSB | 0.3422 |  |  |  | extracted core |
+| power_tt | ≤ 150 | uW | 17.27 |  |  |  | extracted core |
+| power_stretch | ≤ 80 (stretch) | uW | 17.27 |  |  |  | extracted core |
+| comparator_noise | ≤ 0.5 | mV rms |  |  | 0.1655 | 0.1915 | extracted, .noise estimate |
+| comparator_offset | ≤ 5 | mV | 2.682 (σ of 40) |  |  |  | extracted |
+| sampler_sfdr | ≥ 66 | dB | 102.4 | 106.7 | 105.8 | 93.82 | extracted core |
+| model_sndr | ≥ 58 | dB | 60.72 | 61.01 | 60.87 | 60.51 | model |
+| model_sndr_stretch | ≥ 60 (stretch) | dB | 60.72 | 61.01 | 60.87 | 60.51 | model |
+| model_dnl | ≤ 0.7 | LSB | 0.2768 | 0.232 | 0.2267 | 0.3448 | model |
 | model_missing_codes | ≤ 0 | codes | 0 | 0 | 0 | 0 | model |
-| model_agreement | ≤ 2 | LSB | 0 | 0 | 0 | 0 | model and extracted cells |
+| model_agreement | ≤ 2 | LSB | 0 | 0 | 0 | 0 | model and extracted core |
 | logic_bench | ≤ 0 | failures | 0 |  |  |  | RTL in Icarus |
 | logic_codes | ≥ 1024 | codes | 1024 |  |  |  | RTL in Icarus |
 | logic_reset | ≤ 0 | outputs | 0 |  |  |  | RTL in Icarus |
@@ -84,16 +100,16 @@ comparator's offset is the sigma of 40 mismatch seeds at tt.
 | flow_setup | ≥ 0 | ns | 2.376 |  |  |  | routed netlist |
 | flow_hold | ≥ 0 | ns | 0.1446 |  |  |  | routed netlist |
 | controller_power | reported | uW | 56.07 |  |  |  | routed netlist |
-| comparator_decision | ≤ 30 | ns | 15.83 | 26.56 | 24.57 | 11.53 | extracted |
-| range_margin | ≥ 12 | LSB | 16 | 18 | 18 | 15 | extracted cells, core wiring estimated |
-| vtop_min | ≥ -0.1 | V | 0.02052 | 0.0007246 | 0.02199 | 0.01766 | extracted cells, core wiring estimated |
-| comparator_balance_high | ±0.25 | mV | -0.009766 | 0.009766 | -0.009766 | 0.0293 | extracted |
-| comparator_balance_low | ±0.25 | mV | -0.009766 | 0.009766 | -0.009766 | 0.0293 | extracted |
-| comparator_int_match | ±0.25 | fF | -0.1114 | -0.1114 | -0.112 | -0.1119 | extracted |
+| comparator_decision | ≤ 30 | ns | 16 | 26.85 | 24.81 | 11.63 | extracted |
+| range_margin | ≥ 12 | LSB | 16 | 17 | 17 | 14 | extracted core |
+| vtop_min | ≥ -0.1 | V | 0.02053 | 0.0007479 | 0.02198 | 0.01771 | extracted core |
+| comparator_balance_high | ±0.25 | mV | 0.009766 | 0.009766 | 0.0293 | 0.06836 | extracted |
+| comparator_balance_low | ±0.25 | mV | 0.009766 | 0.009766 | 0.009766 | 0.06836 | extracted |
+| comparator_int_match | ±0.25 | fF | -0.1193 | -0.1193 | -0.1199 | -0.1198 | extracted |
 | model_weights | ≤ 0 | weights | 0 | 0 | 0 | 0 | model |
-| model_alpha_match | ≤ 0.1 | % | 0.003168 | 0.002666 | 0.002334 | 0.002694 | model |
-| model_weights_dnl | ≤ 0.3 | LSB | 0.06858 | 0.06048 | 0.05728 | 0.07678 | model |
-| model_top_coupling | ≤ 0.2 | fF | 0 | 0 | 0 | 0 | model |
+| model_alpha_match | ≤ 0.1 | % | 0.002234 | 0.001832 | 0.001523 | 0.001592 | model |
+| model_weights_dnl | ≤ 0.3 | LSB | 0.07016 | 0.05758 | 0.05605 | 0.07709 | model |
+| model_top_coupling | ≤ 0.2 | fF | 0.0339 | 0.0339 | 0.0339 | 0.0339 | model |
 
 <!-- end of rows -->
 
@@ -111,21 +127,20 @@ line through the transitions near ±95% gives an offset standard deviation of 0.
 the four corners.
 
 The gain error is positive, because the DAC steps are scaled by the top-plate attenuation
-α = C_array/(C_array + C_par) while the input is not. Each top plate carries 276 to 279 fF besides
-its array (the model's block run, measured electrically). About 210 fF of that is the array's own
-TOP mesh to VSS, 20 fF is the estimated wiring to the switch and the comparator, and the rest is the
-switch and the comparator. A full-scale input therefore reads slightly beyond full scale, and the
-±95% inputs still sit 15 to 18 codes inside the range.
+α = C_array/(C_array + C_par) while the input is not. The model's block run measures α on each top
+plate of the extracted core, and C_par follows as 1024 mean units times (1/α - 1). About 210 fF of
+it is the array's own TOP mesh to VSS, the rest the switch, the comparator's input and the core's
+1 µm metal4 channel between them over its VSS plane. A full-scale input therefore reads slightly
+beyond full scale, and the ±95% inputs still sit 14 to 17 codes inside the range.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|
-| Gain error, nominal (%) | +1.87 | +1.46 | +1.46 | +2.08 | extracted cells, converter bench |
-| Gain error, mean of 40 seeds (%) | +1.79 | +1.52 | +1.52 | +2.12 | model |
-| Gain error, standard deviation over 40 seeds (%) | 0.004 | 0.004 | 0.004 | 0.004 | model |
-| α_p measured on the top plate | 0.98221 | 0.98491 | 0.98488 | 0.97896 | model's block run |
-| α_n measured on the top plate | 0.98214 | 0.98485 | 0.98485 | 0.97879 | model's block run |
-| α_p against α_n from the weights' total step (%) | 0.0032 | 0.0027 | 0.0023 | 0.0027 | model's weights run |
-| Top-plate parasitic (fF) | 277.6 | 278.1 | 278.6 | 275.9 | model's block run |
+| Gain error, nominal (%) | +1.87 | +1.67 | +1.67 | +2.28 | extracted core, converter bench |
+| α_p measured on the top plate | 0.98165 | 0.98444 | 0.98441 | 0.97829 | model's block run |
+| α_n measured on the top plate | 0.98157 | 0.98437 | 0.98437 | 0.97812 | model's block run |
+| α_p against α_n from the weights' total step (%) | 0.0022 | 0.0018 | 0.0015 | 0.0016 | model's weights run |
+| Top-plate parasitic, P side (fF) | 286.3 | 286.8 | 287.4 | 284.8 | model's block run |
+| Top-plate parasitic, N side (fF) | 287.6 | 288.1 | 288.1 | 287.1 | model's block run, 1024 mean units × (1/α_n - 1) |
 
 All figures in this section come from the run named under Performance, except the 8-seed converter
 record.
@@ -182,20 +197,22 @@ Performance):
 
 | Weight (units) | 423 | 256 | 148 | 84 | 48 | 28 | 16 | 9 | 5 | 3 | 2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| Measured, P side | 422.850 | 256.032 | 147.989 | 84.014 | 48.016 | 28.027 | 16.019 | 9.022 | 5.013 | 3.012 | 2.006 |
-| Measured, N side | 422.852 | 256.031 | 147.988 | 84.013 | 48.016 | 28.027 | 16.019 | 9.022 | 5.013 | 3.012 | 2.006 |
+| Measured, P side | 422.851 | 256.032 | 147.990 | 84.013 | 48.016 | 28.026 | 16.021 | 9.022 | 5.013 | 3.011 | 2.006 |
 
-At the other corners every weight lies within 0.03 unit of its tt value. The measured weights alone,
-with no mismatch, give a worst DNL of 0.069 LSB at tt and 0.057 to 0.077 LSB over the corners, and
-the netlist's reader finds no capacitance from TOP to any net other than the array's own plates, VSS
-and VREF. The array's settling at the comparison after a step, against its value 1 µs later with the
-comparator clocked, is 0.0067, 0.042, 0.030 and 0.0059 LSB at tt, ss_cold, ss_hot and ff_hot
-(sar_cdac's own configuration, same run).
+At the other corners every weight lies within 0.03 unit of its tt value, and the N side's within
+0.002 unit of the P side's. The measured weights alone, with no mismatch, give a worst DNL of 0.070
+LSB at tt and 0.056 to 0.077 LSB over the corners. The netlist's reader finds at most 0.034 fF from
+either top plate of the extracted core to a net that switches during a conversion (sample_buf, at
+every corner), against 0.2 fF. The array's settling at the comparison after a step, against its
+value 1 µs later with the comparator clocked, is 0.0067, 0.042, 0.030 and 0.0059 LSB at tt,
+ss_cold, ss_hot and ff_hot (sar_cdac's own configuration, same run). The core's own rows in the same
+run: TOPP less TOPN held at zero input reads 0.9e-5 to 4.6e-5 LSB (core_held_offset, ±0.25 LSB), and
+the two sides' 423-unit steps differ by 0.0020 to 0.0025% (core_alpha_match, at most 0.1%).
 
 ## Power
 
 The supply and reference power at 500 kS/s, controller excluded, is 17.3 µW at tt from the tone bench
-on extracted cells: 9.3 µW from VDD (samplers, comparator, latch and the core's buffers) and 7.9 µW
+on the extracted core: 9.3 µW from VDD (samplers, comparator, latch and the core's buffers) and 7.9 µW
 from VREF (the arrays' units and the wiring of their plates). The controller, routed in
 sky130_fd_sc_hd and run from its own logic supply, draws 56 µW at tt at 8 MHz from the routed netlist
 (the flow bench, with a switching activity of 0.5 on comp).
@@ -206,8 +223,9 @@ sky130_fd_sc_hd and run from its own logic supply, draws 56 µW at tt at 8 MHz f
 |---|---|---|
 | sar_comparator | 1183 | StrongARM with its clock inverter and integrating MIMs, ABBA input pair with dummies |
 | sar_latch | 15.1 | NAND SR latch |
-| sar_bootstrap | 1441 | One side; the converter has two |
+| sar_bootstrap | 1444 | One side; the converter has two |
 | sar_cdac | 29605 | One side (166.6 × 177.7 µm) with its eleven drivers; the converter has two |
+| sar_core | 89202 | 346.3 × 257.6 µm: both arrays, both switches, the comparator, the latch and 25 kit buffers in two rows with their taps and fill |
 | sar_ctrl | 7237 | Die of 85 x 85 µm with 3363 µm² of cells, routed in sky130_fd_sc_hd by the stock OpenROAD flow |
 
 ## Operating conditions and caveats
@@ -222,16 +240,13 @@ sky130_fd_sc_hd and run from its own logic supply, draws 56 µW at tt at 8 MHz f
   in the bench reaches 1.996 V by itself. The row stands open in signoff/pending.
 - The comparator's noise is an estimate from .noise in the integration phase, up to 1/(2 T_int),
   cross-checked against 2·U_T·sqrt(γ·n·q/Q_int) with the extracted integration charge.
-- The core is not drawn. The top plates' wiring between the arrays, the switches and the comparator
-  is an estimate of 20 fF a side, and the arrays' own 210 fF of TOP mesh to VSS already takes most of
-  the 0.3 pF budget. A drawn core with more than about 40 fF of wiring on a top plate would take it
-  past that budget, which holds the ±95% codes at least 12 codes inside the range.
-- The crossings record (doc/crossings.md) and the 8-seed mismatch record are from revision 078b2cc,
-  with the arrays schematic.
+- The crossings record (doc/crossings.md) and the 8-seed mismatch record (doc/mismatch.md) were
+  run on the drawn core, the crossings on revision 981ae93 and the mismatch record on revision
+  3781e59.
 
 ## Plots
 
-The plots are made by `make plots` (benches/datasheet_plots.py) from the same sign-off run.
+The plots are made by `make plots` (benches/datasheet_plots.py) from a sign-off run. The spectrum, linearity, tone and noise plots below are still those of the run on revision 6ee14e3, with the core wiring estimated, and have not been regenerated on the drawn core.
 
 ![Model spectrum](plots/model_spectrum.png)
 
@@ -248,3 +263,5 @@ The plots are made by `make plots` (benches/datasheet_plots.py) from the same si
 | sar_bootstrap | sar_cdac |
 |---|---|
 | ![sar_bootstrap](layout/sar_bootstrap.png) | ![sar_cdac](layout/sar_cdac.png) |
+
+![sar_core](layout/sar_core.png)

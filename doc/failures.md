@@ -106,3 +106,12 @@ bootstrap_stress read 2.07 V at ff_hot, where the supply itself is 1.98 V, with 
 
 ## Supply dips reached the comparator's tail bias
 The tail-bias decoupler was a PMOS returned to VDD, so tail_bias followed VDD. A 20 mV, 20 ns VDD dip in precharge moved the next 1 mV decision at ss_cold by 0.39 ns and left 1.4 mV on tail_bias at the clock edge, and the same dip during integration moved the decision by 3.6 ns. The decoupler is now an NMOS of the same size returned to VSS, and the shifts are 0.10 and 0.07 ns with 0.28 mV left on tail_bias.
+
+## Core wires one grid step narrow
+The first DRC of the drawn core found metal3 wires 0.295 um wide where 0.3 um was drawn, beside each switch's SAMPLE drop. A wire's centre came from a pin's centre at a half step of the 5 nm grid, and the two edges were snapped apart after the half width was added, so floating-point rounding took one edge down and the other up. The shared `wire` helper now snaps the ends first and then adds the half width.
+
+## Full-array steps read the comparator's tail, not the layout
+The core's own row first stepped every CTRL of one side at once and compared the two sides' steps. It read 0.045 to 0.058% between the sides, twenty times what the model's weights run finds on the same netlist, and the N side always read low. A 1.17 V step takes the P plate far above the comparator's input range, the floating tail follows it, and the N step that comes next starts from a tail still relaxing. The row now steps only the 423-unit weight of each side, which keeps the plates inside the input range as in a conversion, and measures a second round after a first that lets the tail settle, as the model's weights run does. It reads 0.0025% at tt, and the wide-TOPN fault reads 0.15% at ff_hot.
+
+## Converter-class benches slowed by the whole core
+On the core extracted whole, the converter took 584 s of CPU at tt against about 370 s with the cells extracted apart, the tone 1160 s against 910 s and the sampler 640 s against 170 s, which put a whole CI run well over 200 CPU minutes. The converter and the tone decks now run at reltol 1e-3 instead of the main configuration's 1e-4: the converter's seven codes, its rows' figures and its lowest top plate (within 0.05 mV) were the same at all four corners, and the tone's sixteen codes and worst error were the same at tt with its power 17.270 against 17.271 uW, in about two thirds of the time or less. The sampler keeps reltol 1e-4, because at 1e-3 its SFDR moved from 103.0 to 110.9 dB, and its 256 us tone runs without the 2 ns step limit instead, which gave 102.2 dB and the same droop (0.0664 LSB) at tt in 3 minutes against 11.

@@ -22,7 +22,8 @@ def main():
     folder = Path(settings["dir"])
 
     decks = model_parameters.block_decks(folder, settings["header"], settings["netlist"], extra=("converter",))
-    texts, restarted = blocks.run_decks(decks.values())
+    shared = model_parameters.shared_runs(folder)
+    texts, restarted = blocks.run_decks(decks.values(), shared)
     texts = dict(zip(decks, texts))
     measured = model_parameters.read_runs(folder, texts, settings)
     parameters, report, _ = model_parameters.build(settings, measured)
@@ -45,6 +46,8 @@ def main():
     for n, (volts, seen, expected) in enumerate(zip(differential, transistor, predicted), start=1):
         print(f"input_{n} = {volts:+.4f}  transistors {seen}, model {expected}, gap {expected - seen:+d}")
     print(f"deadlock_restarts = {restarted}")
+    # block runs copied from the other bench's identical runs at this corner, by name
+    print(f"block_runs_copied = {len(shared.copied)}  {' '.join(shared.copied) or 'none'}")
     print(f"code_gap_lsb = {np.max(np.abs(predicted - transistor)):.0f}")
 
 

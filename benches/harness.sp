@@ -20,6 +20,13 @@ VRST rst_n 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
 RINP vinp_src vinp 100
 RINN vinn_src vinn 100
 
+* ngspice sets trtol to 1 for the whole circuit when it holds XSPICE 'A' devices, here the
+* bridges and d_cosim; xtrtol keeps its analog default of 7. The bridges' 100 ps edges are still
+* breakpoints. On the drawn core the seven converter codes at all four corners and the tone's
+* sixteen codes at tt came out the same as with trtol 1, the tone's power 17.34 against 17.27 uW,
+* and the converter at tt took 519 against 725 s of CPU (doc/failures.md).
+.options xtrtol=7
+
 * controller
 .model sar_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar_ctrl.vvp"]
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p

@@ -47,7 +47,8 @@ def main():
     folder = Path(settings["dir"])
 
     decks = model_parameters.block_decks(folder, settings["header"], settings["netlist"])
-    texts, restarted = blocks.run_decks(decks.values())
+    shared = model_parameters.shared_runs(folder)
+    texts, restarted = blocks.run_decks(decks.values(), shared)
     texts = dict(zip(decks, texts))
     measured = model_parameters.read_runs(folder, texts, settings)
     parameters, report, tables = model_parameters.build(settings, measured)
@@ -83,6 +84,8 @@ def main():
     print(f"lowest_sndr_db = {min(run.seed_sndr_db):.3f}")
     print(f"block_runs_s = {simulated - started:.1f}")
     print(f"deadlock_restarts = {restarted}")
+    # block runs copied from the other bench's identical runs at this corner, by name
+    print(f"block_runs_copied = {len(shared.copied)}  {' '.join(shared.copied) or 'none'}")
     print(f"model_s = {time.time() - simulated:.1f}")
 
     print(f"sndr_db = {run.sndr_db:.3f}")

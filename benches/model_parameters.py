@@ -35,6 +35,17 @@ def block_decks(folder, header, netlist, extra=()):
     return decks
 
 
+def shared_runs(folder):
+    """The block runs that the model and agreement benches of one sign-off run share.
+
+    signoff gives each bench and corner a folder BENCH/CORNER under the run's own folder, which
+    every run empties first, so the shared runs sit beside the benches and live as long as the
+    run. The two benches simulate the same block decks at a corner; whichever comes first runs
+    them and the other copies its results.
+    """
+    return blocks.SharedRuns(Path(folder).resolve().parent.parent / "shared_runs")
+
+
 def read_runs(folder, texts, settings):
     """Every block figure the model needs, from the finished runs in folder."""
     folder = Path(folder)

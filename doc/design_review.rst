@@ -230,7 +230,9 @@ arrays, the drawn core, the self-timed mode and the controller's power was read.
        comparator in reset and converts with the measured weights; the unit counts are printed
        beside them.
      - Rows ``model_top_coupling`` (at most 0.2 fF from either top plate to a switching net of
-       the whole extracted core) and ``model_weights_dnl``; fault ``core_ctrl_crossed``.
+       the whole extracted core), ``model_weights_dnl`` and the core's own ``core_weight_error``
+       (each weight against the controller's, at most 0.25 LSB); fault ``core_ctrl_crossed``,
+       caught by ``core_weight_error``.
    * - R27
      - With every weight within 0.25 unit, errors add at a code edge, so a limit per weight does
        not bound DNL; Magic also counts about 0.9 fF of metal4 over each unit's own plate
@@ -240,5 +242,7 @@ arrays, the drawn core, the self-timed mode and the controller's power was read.
        its 1024 units, and the extraction of one unit was read before the array was drawn. A
        metal4 strap in every other column gap with a VSS band under it keeps the tracks' share
        of the coupling small.
-     - Row ``model_weights_dnl`` (at most 0.3 LSB) at every corner, on the weights measured on
-       the core extracted whole; fault ``cdac_every_gap_strapped``; tests/test_cdac_layout.py.
+     - Rows ``model_weights_dnl`` (at most 0.3 LSB) and the core's ``core_weight_error`` (at
+       most 0.25 LSB a weight) at every corner, on the weights measured on the core extracted
+       whole; fault ``cdac_every_gap_strapped``, caught by ``core_weight_error``;
+       tests/test_cdac_layout.py.

@@ -1,8 +1,11 @@
 """Short block simulations behind the model: decks, runs, and the parameters read from them."""
 
+import fcntl
+import hashlib
 import itertools
 import os
 import re
+import shutil
 import subprocess
 import time
 from pathlib import Path
@@ -109,18 +112,101 @@ def start(deck):
     return {"deck": deck, "process": process, "log": log, "cpu": 0.0, "since": time.monotonic(), "restarts": 0}
 
 
-def run_decks(decks):
+def deck_key(deck):
+    """Content key of a deck: its text, with the header and netlist that it includes read in.
+
+    Two benches' decks share a key only when ngspice would read the same circuit, corner, seed
+    and analysis from them; the kit's files that the header names are not read, as they do not
+    change within a sign-off run.
+    """
+    digest = hashlib.sha256()
+    for line in Path(deck).read_text().splitlines():
+        match = INCLUDE.match(line)
+        included = Path(match.group(2)) if match else None
+        if included is not None and included.is_absolute() and included.is_file():
+            # comment lines, such as the netlist's title naming its bench, change no circuit
+            for text in included.read_text(errors="replace").splitlines():
+                if not text.lstrip().startswith("*"):
+                    digest.update(text.encode() + b"\n")
+        else:
+            digest.update(line.encode())
+        digest.update(b"\n")
+    return digest.hexdigest()[:20]
+
+
+class SharedRuns:
+    """Runs that benches of one sign-off run share: the first bench to take a deck's lock runs it,
+    and a bench that finds it run copies its folder. A run that failed leaves no record, so the
+    next bench runs it again itself."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.copied = []
+
+    def take(self, deck):
+        """A held lock on the deck's key, or None while another bench holds it."""
+        handle = open(self.folder / f"{deck_key(deck)}.lock", "w")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            return None
+        return handle
+
+    def record(self, deck):
+        return self.folder / f"{deck_key(deck)}.done"
+
+    def copy(self, deck):
+        """Copy a finished run of the same deck into this deck's folder; False if there is none."""
+        record = self.record(deck)
+        if not record.is_file():
+            return False
+        source = Path(record.read_text().strip())
+        for item in source.iterdir():
+            if item.is_file() and not item.is_symlink() and item.name != deck.name:
+                shutil.copy2(item, deck.parent / item.name)
+        self.copied.append(deck.parent.name)
+        return True
+
+
+def run_decks(decks, shared=None):
     """Run each deck with ngspice in its own folder, all at once, and return each run.log's text
     and the number of runs restarted after a deadlock.
 
+    With shared (a SharedRuns), a deck that another bench of the same sign-off run has run or is
+    running is not run again: this bench waits for that run and copies its folder.
     A non-zero exit, an error line, an empty log or a run that deadlocks more than RESTARTS
     times fails the whole set.
     """
-    runs = [start(Path(deck)) for deck in decks]
+    runs = []
+    for deck in decks:
+        deck = Path(deck)
+        runs.append({"deck": deck, "process": None, "lock": None, "copied": False})
     restarted = 0
-    while any(run["process"].poll() is None for run in runs):
+
+    def begin(run):
+        if shared is not None:
+            run["lock"] = shared.take(run["deck"])
+            if run["lock"] is None:
+                return
+            if shared.copy(run["deck"]):
+                run["copied"] = True
+                run["lock"].close()
+                return
+        run.update(start(run["deck"]), lock=run["lock"])
+
+    for run in runs:
+        begin(run)
+    while any(not run["copied"] and (run["process"] is None or run["process"].poll() is None)
+              for run in runs):
         time.sleep(POLL_S)
         for run in runs:
+            if run["copied"]:
+                continue
+            if run["process"] is None:
+                begin(run)
+                continue
             if run["process"].poll() is not None:
                 continue
             used = cpu_seconds(run["process"])
@@ -139,10 +225,17 @@ def run_decks(decks):
 
     texts, failures = [], []
     for run in runs:
-        status = run["process"].wait()
-        run["log"].close()
+        if not run["copied"]:
+            status = run["process"].wait()
+            run["log"].close()
         text = (run["deck"].parent / "run.log").read_text(errors="replace")
         first = NGSPICE_ERROR.search(text)
+        if run["copied"]:
+            status = 0
+        elif status == 0 and not first and text.strip() and shared is not None:
+            shared.record(run["deck"]).write_text(str(run["deck"].parent.resolve()))
+        if run["lock"] is not None:
+            run["lock"].close()
         if status != 0 or first or not text.strip():
             failures.append(f"{run['deck'].parent.name}: ngspice exit {status}"
                             + (f", {first.group(0).strip()}" if first else ""))

@@ -1,5 +1,7 @@
 import os
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -221,3 +223,71 @@ def test_a_finished_block_run_counts_no_restart(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "POLL_S", 0.1)
     texts, restarted = blocks.run_decks([deck])
     assert texts == ["figure = 1\n"] and restarted == 0
+
+
+def shared_deck(folder, name, header):
+    """A deck in its own folder that includes a header file, as the block decks do."""
+    deck = folder / name / "run.sp"
+    deck.parent.mkdir(parents=True)
+    deck.write_text(f"block\n.include {header}\n.end\n")
+    return deck
+
+
+def test_a_shared_block_run_is_run_once_and_copied(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* header of one bench\n.temp 27\n")
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "echo figure = $$; echo $$ > wave.txt"))
+    monkeypatch.setattr(blocks, "POLL_S", 0.1)
+    shared = blocks.SharedRuns(tmp_path / "shared")
+    first, _ = blocks.run_decks([shared_deck(tmp_path, "model", header)], shared)
+    header.write_text("* header of the other bench\n.temp 27\n")
+    second, _ = blocks.run_decks([shared_deck(tmp_path, "agreement", header)], shared)
+    assert first == second
+    assert (tmp_path / "agreement" / "wave.txt").read_text() == (tmp_path / "model" / "wave.txt").read_text()
+    assert shared.copied == ["agreement"]
+
+
+def test_a_block_run_of_another_circuit_is_not_shared(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "echo figure = $$"))
+    monkeypatch.setattr(blocks, "POLL_S", 0.1)
+    shared = blocks.SharedRuns(tmp_path / "shared")
+    first, _ = blocks.run_decks([shared_deck(tmp_path, "tt", header)], shared)
+    header.write_text(".temp 125\n")
+    second, _ = blocks.run_decks([shared_deck(tmp_path, "hot", header)], shared)
+    assert first != second and shared.copied == []
+
+
+def test_a_bench_waits_for_a_shared_run_in_progress(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "echo figure = $$"))
+    monkeypatch.setattr(blocks, "POLL_S", 0.1)
+    shared = blocks.SharedRuns(tmp_path / "shared")
+    owner = shared_deck(tmp_path, "model", header)
+    (owner.parent / "run.log").write_text("figure = 7\n")
+    lock = shared.take(owner)
+    waiter = shared_deck(tmp_path, "agreement", header)
+
+    def finish():
+        time.sleep(0.5)
+        shared.record(owner).write_text(str(owner.parent))
+        lock.close()
+    threading.Thread(target=finish).start()
+    texts, _ = blocks.run_decks([waiter], blocks.SharedRuns(tmp_path / "shared"))
+    assert texts == ["figure = 7\n"]
+
+
+def test_a_failed_shared_run_is_run_again_by_the_next_bench(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    monkeypatch.setattr(blocks, "POLL_S", 0.1)
+    shared = blocks.SharedRuns(tmp_path / "shared")
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "exit 3"))
+    with pytest.raises(logs.RunError, match="exit 3"):
+        blocks.run_decks([shared_deck(tmp_path, "model", header)], shared)
+    (tmp_path / "again").mkdir()
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "again", "echo figure = 2"))
+    texts, _ = blocks.run_decks([shared_deck(tmp_path, "agreement", header)], shared)
+    assert texts == ["figure = 2\n"] and shared.copied == []

@@ -115,3 +115,6 @@ The core's own row first stepped every CTRL of one side at once and compared the
 
 ## Converter-class benches slowed by the whole core
 On the core extracted whole, the converter took 584 s of CPU at tt against about 370 s with the cells extracted apart, the tone 1160 s against 910 s and the sampler 640 s against 170 s, which put a whole CI run well over 200 CPU minutes. The converter and the tone decks now run at reltol 1e-3 instead of the main configuration's 1e-4: the converter's seven codes, its rows' figures and its lowest top plate (within 0.05 mV) were the same at all four corners, and the tone's sixteen codes and worst error were the same at tt with its power 17.270 against 17.271 uW, in about two thirds of the time or less. The sampler keeps reltol 1e-4, because at 1e-3 its SFDR moved from 103.0 to 110.9 dB, and its 256 us tone runs without the 2 ns step limit instead, which gave 102.2 dB and the same droop (0.0664 LSB) at tt in 3 minutes against 11.
+
+## CI over its CPU budget with the core extracted whole
+The first whole CI run on the drawn core took 289 CPU minutes, against about 200 that fit CI's 120 minutes on a 2-core machine. A run of the main configuration alone (42.9 minutes of wall time, 214 CPU minutes, on 8 cores) showed three causes. ngspice sets trtol to 1 for the whole circuit when it holds XSPICE devices, and the converter harness holds the controller's d_cosim and its bridges, so every converter-class deck took about 40% more time points than the same circuit without them. The agreement bench ran the model's four block decks again at every corner beside the model bench, the same circuits at the same corner. And two planted faults ran the whole model bench, block runs and all, at four corners each. The harness now sets xtrtol=7, ngspice's analog default, which gave the same seven converter codes at all four corners and the same sixteen tone codes at tt, and took the converter at tt from 725 to 519 s of CPU. The model and agreement benches share their block runs: whichever reaches a deck first runs it, and the other copies the result, keyed on the deck's text with its header and netlist read in. core_ctrl_crossed and cdac_every_gap_strapped are now aimed at a row of the core's own configuration, core_weight_error, whose bench is the model's weights deck alone (97 s at tt); the strap fault reads 0.33 LSB there at ff_hot against its 0.25 limit and 0.24 at ss_cold.

@@ -42,7 +42,11 @@ XCORE VDD 0 VREF VINP VINN CLK SAMPLE CP HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH
 .control
 set num_threads=1
 save v(xcore.topp) v(xcore.topn)
-tran 0.1n 3.2u
+* A 1 ns step limit (0.1 ns before) gave the same alpha match at tt (0.00247%) and 0.00225
+* against 0.00243% at ff_hot, held offsets within 0.01 uLSB, in 32 against 147 s of CPU at tt
+* (doc/failures.md); the solver's error control at the configuration's reltol of 1e-5 sets the
+* accuracy of the settled values read here.
+tran 1n 3.2u
 let difference = v(xcore.topp) - v(xcore.topn)
 let common = (v(xcore.topp) + v(xcore.topn)) / 2
 let held_first = 1e9

@@ -122,10 +122,10 @@ the input pair 3.2 µm wide instead of 32 µm and is caught by comparator_decisi
 rebuilt; comparator_no_dummies leaves the pair's dummy fingers out of the layout script and is
 caught by the test of the drawn pair; core_ctrl_crossed crosses the P array's CTRL6 and CTRL5 at
 the core's inputs, in its netlist and in its drawn pin labels alike so that LVS still passes, and is
-caught by model_dnl, because the model measures each weight through the core's CTRL inputs;
+caught by sar_core's core_weight_error, whose bench raises each CTRL input of the core alone;
 cdac_every_gap_strapped draws the array's TOP straps in every column gap instead of every other
 one, which keeps LVS clean but makes each weight's coupling follow its track length, and is caught
-by model_weights_dnl with the layout rebuilt; core_wide_topn draws the N side's top-plate channel
+by core_weight_error with the layout rebuilt; core_wide_topn draws the N side's top-plate channel
 in the core 4 µm wide instead of 1 µm, about 20 fF more on TOPN alone, and is caught by sar_core's
 own core_alpha_match; and ctrl_weight_swapped types the controller's 84 weight as 48 and is caught
 by the controller's bench.

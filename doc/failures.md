@@ -118,3 +118,4 @@ On the core extracted whole, the converter took 584 s of CPU at tt against about
 
 ## CI over its CPU budget with the core extracted whole
 The first whole CI run on the drawn core took 289 CPU minutes, against about 200 that fit CI's 120 minutes on a 2-core machine. A run of the main configuration alone (42.9 minutes of wall time, 214 CPU minutes, on 8 cores) showed three causes. ngspice sets trtol to 1 for the whole circuit when it holds XSPICE devices, and the converter harness holds the controller's d_cosim and its bridges, so every converter-class deck took about 40% more time points than the same circuit without them. The agreement bench ran the model's four block decks again at every corner beside the model bench, the same circuits at the same corner. And two planted faults ran the whole model bench, block runs and all, at four corners each. The harness now sets xtrtol=7, ngspice's analog default, which gave the same seven converter codes at all four corners and the same sixteen tone codes at tt, and took the converter at tt from 725 to 519 s of CPU. The model and agreement benches share their block runs: whichever reaches a deck first runs it, and the other copies the result, keyed on the deck's text with its header and netlist read in. core_ctrl_crossed and cdac_every_gap_strapped are now aimed at a row of the core's own configuration, core_weight_error, whose bench is the model's weights deck alone (97 s at tt); the strap fault reads 0.33 LSB there at ff_hot against its 0.25 limit and 0.24 at ss_cold.
+The CI run after those changes passed in 1874 s with 228 CPU minutes, still over the budget. Two decks of the core's own configuration, which runs at reltol 1e-5, made most of the rest. core_hold ran with a 0.1 ns step limit: at 1 ns it gives the same alpha match at tt (0.00247%) and 0.00225 against 0.00243% at ff_hot in 32 against 147 s of CPU at tt, and the wide-TOPN fault still reads 0.150% at ff_hot. The weights deck ran at the core's 1e-5: it now sets the main configuration's 1e-4 itself, which gave every weight at tt within 0.001 unit in 25 against 97 s of wall time, and the strap fault still reads 0.334 LSB at ff_hot.

@@ -21,6 +21,6 @@ on the core extracted whole. A missing figure means the run gave none, and count
 | bootstrap_ron | ≤ 150 ohm | 65.25 | 73.11 | 25.41 | 65.76 |
 | bootstrap_droop | ≤ 0.5 LSB | 0.0004267 | 0.01024 | 0 | 0.01536 |
 | cdac_settle | ≤ 0.25 LSB | 0.01128 | 0.00688 | 0.00523 | 0.01728 |
-| core_held_offset | ≤ 0.25 LSB | 1.675e-05 | 1.88e-05 | 1.836e-05 | 3.292e-05 |
+| core_held_offset | ≤ 0.25 LSB | 1.67e-05 | 1.88e-05 | 1.838e-05 | 3.292e-05 |
 
 Rows missed or without a figure: 0.

@@ -284,7 +284,7 @@ def plot_tone(tone, out):
     lower.set_ylabel("Residual (LSB)")
     lower.set_xlabel("Time from the first sample (µs)")
     lower.text(0.01, 0.9, f"worst {np.abs(residuals).max():.3f} LSB", transform=lower.transAxes, va="top")
-    upper.set_title(f"Transistors at tt (extracted cells, schematic arrays): {len(codes)}-sample tone, "
+    upper.set_title(f"Transistors at tt (core extracted whole): {len(codes)}-sample tone, "
                     f"one period", fontsize=TITLE_SIZE)
     return save(figure, out, "tone_transistors")
 

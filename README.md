@@ -35,12 +35,13 @@ spread, the power split, the areas and the plots, is [doc/datasheet.md](doc/data
 Every analog block is drawn, and so is the core that joins them: sar_core is one cell with a LEF
 (346.3 × 257.6 µm). The converter, tone, sampler, model and agreement benches simulate the core
 extracted whole and flat (capacitance only), with both arrays, both switches, the comparator, the
-latch and the kit's buffers and clock gate as drawn in it, so signoff labels their rows extracted
-and no wiring is estimated any more. That was confirmed in the run folders: the netlist that the
-converter simulates holds one flat sar_core with all 2,316 MIM devices of the drawn cells and no
-instance of another drawn cell. The figures below come from one whole run of `.ci/run` on a clean
-clone of revision dcabf7d (every configuration's sign-off at once on 8 cores). Every bench of that run had finished when this was written, and
-its figures are below. The run passed (every configuration PASS except sar_bootstrap's open stress row, all planted faults caught). The converter and the tone run on transistors with the controller in ngspice's d_cosim
+latch and the kit's buffers and clock gate as drawn in it, so no row carries signoff's "on the
+schematic" label and no wiring is estimated any more. That was confirmed in the run folders: the
+netlist that the converter simulates holds one flat sar_core with all 2,316 MIM devices of the
+drawn cells and no instance of another drawn cell. The figures below come from one whole run of
+`.ci/run` on a clean clone of revision 46b4ce1 (every configuration's sign-off at once on 8 cores),
+which passed: every configuration PASS except sar_bootstrap's open stress row, all planted faults
+caught. The converter and the tone run on transistors with the controller in ngspice's d_cosim
 on Icarus. The model takes its parameters from block runs of the same extracted core at the same
 corner. Corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C), ss_hot (1.62 V, 125 °C) and ff_hot
 (1.98 V, 125 °C).
@@ -51,7 +52,7 @@ corner. Corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C), ss_hot (1.62 
 | startup, first conversion after power-up (≤ 2 LSB) | extracted core | 0.13 | 0.29 | 0.29 | 0.02 |
 | Gain error, untrimmed (%) | extracted core | +1.87 | +1.67 | +1.67 | +2.28 |
 | range_margin, ±95% codes from the ends (≥ 12 LSB) | extracted core | 16 | 17 | 17 | 14 |
-| vtop_min, lowest top plate after reset (≥ -0.1 V) | extracted core | 0.021 | 0.001 | 0.022 | 0.018 |
+| vtop_min, lowest top plate after reset (≥ -0.1 V) | extracted core | 0.021 | 0.0007 | 0.023 | 0.018 |
 | tone_tt, worst error against the fitted sine (≤ 2 LSB) | extracted core | 0.34 | | | |
 | power_tt, VDD and VREF at 500 kS/s (≤ 150 µW, stretch 80) | extracted core | 17.3 µW | | | |
 | sampler_sfdr at 238.3 kHz, -1 dBFS (≥ 66 dB) | extracted core | 102.4 | 106.7 | 105.8 | 93.8 | |
@@ -68,7 +69,7 @@ corner. Corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C), ss_hot (1.62 
 | flow_routed (0), flow_setup and flow_hold slack (≥ 0 ns) | routed netlist | 0, 2.38, 0.14 | | | |
 | Controller power at 8 MHz, reported | routed netlist | 56 µW | | | |
 
-The power splits into 9.3 µW from VDD and 7.95 µW from VREF. The gain error is positive because
+The power splits into 9.39 µW from VDD and 7.95 µW from VREF. The gain error is positive because
 the DAC steps are scaled by the top-plate attenuation α = C_array/(C_array + C_par) while the input
 is not. The model measures α electrically on each top plate (0.9781 to 0.9844) and prints the sum of the
 extracted core's capacitors on TOPP beside it as a cross-check. Measured that way, each top plate
@@ -108,14 +109,16 @@ with its LEF check (same run):
 | | | bootstrap_stress (≤ 1.98 V) | 1.86 | 1.80 | 1.76 | 2.03, open |
 | sar_cdac (one side) | 29605 | cdac_settle (≤ 0.25 LSB) | 0.0067 | 0.042 | 0.030 | 0.0059 |
 | sar_core | 89202 | core_held_offset (±0.25 LSB) | 1.6e-5 | 0.9e-5 | 1.3e-5 | 4.6e-5 |
-| | | core_alpha_match (≤ 0.1%) | 0.0025 | 0.0021 | 0.0020 | 0.0024 |
+| | | core_alpha_match (≤ 0.1%) | 0.0025 | 0.0021 | 0.0020 | 0.0022 |
+| | | core_weight_error (≤ 0.25 LSB) | 0.149 | 0.126 | 0.124 | 0.167 |
 
 bootstrap_stress is the one open row (signoff/pending): at ff_hot the supply itself is 1.98 V, and
 switching nodes overshoot their rail by a few tens of millivolts at their input's edge, so
 sar_bootstrap's sign-off ends OPEN. The others end PASS. The core's rows compare its two sides:
 core_held_offset reads TOPP less TOPN held at zero input before the first comparison, and
 core_alpha_match compares the two sides' 423-unit steps from a held vcm with the comparator in
-reset.
+reset, and core_weight_error compares each weight's step on its top plate, raised alone, with the
+controller's weight for its CTRL input (the largest is the MSB, 0.12 to 0.17 unit low).
 
 Six planted faults run in every sign-off, each on a patched copy. comparator_narrow_pair enters
 the input pair 3.2 µm wide instead of 32 µm and is caught by comparator_decision with the layout
@@ -132,21 +135,29 @@ by the controller's bench.
 
 On the core extracted whole, single-bench runs at tt in this work took 584 s of CPU for the
 converter, 1160 s for the tone and 640 s for the sampler at their earlier settings, against about
-370, 910 and 170 s with the cells extracted apart. The converter and the tone now run at reltol 1e-3
-and the sampler's tone without a step limit, which gave the same codes and figures (doc/failures.md)
-in about 390, 490 and 180 s. With those, the whole CI run on dcabf7d still took 2680 s of wall time
-and 289 CPU minutes on 8 cores, over the 200 CPU minutes that fit CI's 120 minutes on a 2-core
-machine; the main configuration (four converter, agreement and sampler runs, then its faults) is
-the critical path.
+370, 910 and 170 s with the cells extracted apart. The converter and the tone run at reltol 1e-3
+and the sampler's tone without a step limit, which gave the same codes and figures (doc/failures.md).
+A whole CI run at that point took 289 CPU minutes, over the 200 that fit CI's 120 minutes on a
+2-core machine. Four more changes, each shown to leave the codes and the rows' figures as they were
+(doc/failures.md), brought it down: the converter harness sets ngspice's xtrtol to 7, since
+ngspice otherwise tightens trtol to 1 for the whole circuit around the controller's d_cosim (the
+converter at tt took 519 against 725 s of CPU); the model and agreement benches share their block
+runs at each corner, whichever comes first running them (the agreement bench's log names the four
+runs that it copied); the core's hold deck runs with a 1 ns step limit instead of 0.1 ns (32
+against 147 s at tt) and its weights deck at reltol 1e-4; and the two planted faults that move
+weights are caught by the core's own core_weight_error row, whose bench is the weights deck alone,
+instead of by rows of the whole model bench. The CI run on 46b4ce1 took 1224 s of wall time and
+148 CPU minutes on 8 cores; the main configuration's sign-off (converter, tone, sampler, model
+and agreement at their corners) is the critical path.
 
 Every block's shortest bench, the core's included, also held its rows at the four crossings of
-process, supply, temperature and passives on the drawn core (revision 981ae93, doc/crossings.md,
-from `make crossings`). Over 8 mismatch seeds at tt on the drawn core (revision 3781e59, whose
-converter deck and layout equal those of the run above) the converter's untrimmed offset had a
-standard deviation of 1.00 LSB (mean -0.81 LSB), in line with the comparator's 2.68 mV offset sigma
-(doc/mismatch.md, from `make mismatch`). The converter through a bond wire and an on-chip grid
-(1 nH and 1.1 Ω, `make supply`, doc/supply.md) gave the same seven codes as with an ideal supply on
-the drawn arrays with the core's wiring estimated; that record has not been rerun on the drawn core.
+process, supply, temperature and passives on the drawn core (revision f0aa466, doc/crossings.md,
+from `make crossings`). Over 8 mismatch seeds at tt on the drawn core (revision f0aa466) the
+converter's untrimmed offset had a standard deviation of 1.00 LSB (mean -0.81 LSB), in line with the
+comparator's 2.68 mV offset sigma (doc/mismatch.md, from `make mismatch`). The converter through a
+bond wire and an on-chip grid (1 nH and 1.1 Ω, `make supply`, doc/supply.md, revision f0aa466) gave
+the same seven codes on the drawn core as with an ideal supply, with the core's VDD between 1.749
+and 1.837 V after reset.
 
 ## Layout
 

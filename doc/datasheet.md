@@ -64,7 +64,7 @@ plates at VSS; two clocks after its release the first frame begins.
 ## Performance
 
 Every row of the specification and of the project at each corner, from one whole sign-off run
-(`make test` in `.ci/run` on a clean clone of revision dcabf7d; the table is rewritten by
+(`make test` in `.ci/run` on a clean clone of revision 46b4ce1; the table is rewritten by
 `make datasheet` from such a run). Corners: tt (1.8 V,
 27 °C), ss_cold (1.62 V, -40 °C), ss_hot (1.62 V, 125 °C) and ff_hot (1.98 V, 125 °C), with VREF =
 1.2 V and a 0.6 V common mode. "Extracted core" means sar_core extracted whole and flat from its
@@ -83,8 +83,8 @@ comparator's offset is the sigma of 40 mismatch seeds at tt.
 | offset_error | reported | LSB | 0 | 0 | 0 | -0.0002 | extracted core |
 | gain_error | reported | % | 1.871 | 1.665 | 1.665 | 2.284 | extracted core |
 | tone_tt | ≤ 2 | LSB | 0.3422 |  |  |  | extracted core |
-| power_tt | ≤ 150 | uW | 17.27 |  |  |  | extracted core |
-| power_stretch | ≤ 80 (stretch) | uW | 17.27 |  |  |  | extracted core |
+| power_tt | ≤ 150 | uW | 17.34 |  |  |  | extracted core |
+| power_stretch | ≤ 80 (stretch) | uW | 17.34 |  |  |  | extracted core |
 | comparator_noise | ≤ 0.5 | mV rms |  |  | 0.1655 | 0.1915 | extracted, .noise estimate |
 | comparator_offset | ≤ 5 | mV | 2.682 (σ of 40) |  |  |  | extracted |
 | sampler_sfdr | ≥ 66 | dB | 102.4 | 106.7 | 105.8 | 93.82 | extracted core |
@@ -102,7 +102,7 @@ comparator's offset is the sigma of 40 mismatch seeds at tt.
 | controller_power | reported | uW | 56.07 |  |  |  | routed netlist |
 | comparator_decision | ≤ 30 | ns | 16 | 26.85 | 24.81 | 11.63 | extracted |
 | range_margin | ≥ 12 | LSB | 16 | 17 | 17 | 14 | extracted core |
-| vtop_min | ≥ -0.1 | V | 0.02053 | 0.0007479 | 0.02198 | 0.01771 | extracted core |
+| vtop_min | ≥ -0.1 | V | 0.02066 | 0.0007453 | 0.023 | 0.01794 | extracted core |
 | comparator_balance_high | ±0.25 | mV | 0.009766 | 0.009766 | 0.0293 | 0.06836 | extracted |
 | comparator_balance_low | ±0.25 | mV | 0.009766 | 0.009766 | 0.009766 | 0.06836 | extracted |
 | comparator_int_match | ±0.25 | fF | -0.1193 | -0.1193 | -0.1199 | -0.1198 | extracted |
@@ -207,12 +207,14 @@ every corner), against 0.2 fF. The array's settling at the comparison after a st
 value 1 µs later with the comparator clocked, is 0.0067, 0.042, 0.030 and 0.0059 LSB at tt,
 ss_cold, ss_hot and ff_hot (sar_cdac's own configuration, same run). The core's own rows in the same
 run: TOPP less TOPN held at zero input reads 0.9e-5 to 4.6e-5 LSB (core_held_offset, ±0.25 LSB), and
-the two sides' 423-unit steps differ by 0.0020 to 0.0025% (core_alpha_match, at most 0.1%).
+the two sides' 423-unit steps differ by 0.0020 to 0.0025% (core_alpha_match, at most 0.1%), and
+no weight's step, raised alone and scaled to the controller's total, lies more than 0.124 to 0.167
+unit from the controller's weight (core_weight_error, at most 0.25 LSB).
 
 ## Power
 
 The supply and reference power at 500 kS/s, controller excluded, is 17.3 µW at tt from the tone bench
-on the extracted core: 9.3 µW from VDD (samplers, comparator, latch and the core's buffers) and 7.9 µW
+on the extracted core: 9.4 µW from VDD (samplers, comparator, latch and the core's buffers) and 7.9 µW
 from VREF (the arrays' units and the wiring of their plates). The controller, routed in
 sky130_fd_sc_hd and run from its own logic supply, draws 56 µW at tt at 8 MHz from the routed netlist
 (the flow bench, with a switching activity of 0.5 on comp).
@@ -240,13 +242,16 @@ sky130_fd_sc_hd and run from its own logic supply, draws 56 µW at tt at 8 MHz f
   in the bench reaches 1.996 V by itself. The row stands open in signoff/pending.
 - The comparator's noise is an estimate from .noise in the integration phase, up to 1/(2 T_int),
   cross-checked against 2·U_T·sqrt(γ·n·q/Q_int) with the extracted integration charge.
-- The crossings record (doc/crossings.md) and the 8-seed mismatch record (doc/mismatch.md) were
-  run on the drawn core, the crossings on revision 981ae93 and the mismatch record on revision
-  3781e59.
+- The crossings record (doc/crossings.md), the 8-seed mismatch record (doc/mismatch.md) and the
+  supply record (doc/supply.md) were run on the drawn core, all three on revision f0aa466.
 
 ## Plots
 
-The plots are made by `make plots` (benches/datasheet_plots.py) from a sign-off run. The spectrum, linearity, tone and noise plots below are still those of the run on revision 6ee14e3, with the core wiring estimated, and have not been regenerated on the drawn core.
+The plots are made by `make plots` (benches/datasheet_plots.py) from a sign-off run; those below
+come from the CI run on revision 46b4ce1, on the core extracted whole. The spectrum is the model's
+lowest-SNDR seed at ff_hot (seed 18, 59.59 dB), the linearity its worst-DNL seed there (seed 0,
+0.345 LSB DNL, 0.359 LSB INL), the tone the transistor run at tt (worst residual 0.342 LSB), and the
+noise the comparator's .noise estimate at the four corners.
 
 ![Model spectrum](plots/model_spectrum.png)
 

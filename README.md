@@ -138,8 +138,10 @@ converter, 1160 s for the tone and 640 s for the sampler at their earlier settin
 370, 910 and 170 s with the cells extracted apart. The converter and the tone run at reltol 1e-3
 and the sampler's tone without a step limit, which gave the same codes and figures (doc/failures.md).
 A whole CI run at that point took 289 CPU minutes, over the 200 that fit CI's 120 minutes on a
-2-core machine. Four more changes, each shown to leave the codes and the rows' figures as they were
-(doc/failures.md), brought it down: the converter harness sets ngspice's xtrtol to 7, since
+2-core machine. Four more changes brought it down, each checked to leave the converter's and the
+tone's codes as they were and to move no row's figure by more than a small fraction of its margin
+(the tone's power 17.34 against 17.27 µW, core_alpha_match at ff_hot 0.0022 against 0.0024%;
+doc/failures.md): the converter harness sets ngspice's xtrtol to 7, since
 ngspice otherwise tightens trtol to 1 for the whole circuit around the controller's d_cosim (the
 converter at tt took 519 against 725 s of CPU); the model and agreement benches share their block
 runs at each corner, whichever comes first running them (the agreement bench's log names the four

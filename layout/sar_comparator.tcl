@@ -4,18 +4,6 @@
 source layout/common.tcl
 read_schematic cells/sar_comparator.spice
 
-# A wire from (x1, y1) to (x2, y2), straight in x or in y
-proc wire {layer x1 y1 x2 y2 {width 0.23}} {
-    set half [expr {$width / 2.0}]
-    if {abs($y1 - $y2) < 1e-6} {
-        rect $layer [expr {min($x1, $x2) - $half}] [expr {$y1 - $half}] [expr {max($x1, $x2) + $half}] [expr {$y1 + $half}]
-    } elseif {abs($x1 - $x2) < 1e-6} {
-        rect $layer [expr {$x1 - $half}] [expr {min($y1, $y2) - $half}] [expr {$x1 + $half}] [expr {max($y1, $y2) + $half}]
-    } else {
-        error "sar_comparator.tcl: wire $x1 $y1 to $x2 $y2 is not straight"
-    }
-}
-
 proc via2 {x y} {
     rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
     rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
@@ -241,9 +229,9 @@ set y_inp [expr {$y_pad - 0.6}]
 rect metal1 [expr {[tcl::mathfunc::min {*}$b_gates] - $pad_half}] [expr {$y_inn - 0.115}] \
     [expr {[tcl::mathfunc::max {*}$b_gates] + $pad_half}] [expr {$y_inn + 0.115}]
 foreach x $a_gates {
-    wire metal1 $x $y_pad $x $y_inp
+    wire metal1 $x $y_pad $x $y_inp 0.23
 }
-wire metal1 [tcl::mathfunc::min {*}$a_gates] $y_inp [tcl::mathfunc::max {*}$a_gates] $y_inp
+wire metal1 [tcl::mathfunc::min {*}$a_gates] $y_inp [tcl::mathfunc::max {*}$a_gates] $y_inp 0.23
 
 # Tail: each source column drops on metal2 over the input wiring to one bar
 set y_tail_bar -2.0
@@ -367,7 +355,7 @@ wire metal2 -$x_gate_pad $y_gb -$x_bridge $y_gb 0.26
 set clk_left [expr {-$x_int_pre - 0.145}]
 set clk_right [expr {$x_int_pre + 0.145}]
 rect metal1 $clk_left [expr {$y_clk - 0.115}] $clk_right [expr {$y_clk + 0.115}]
-wire metal1 0 $y_clk 0 $y_clk_bar
+wire metal1 0 $y_clk 0 $y_clk_bar 0.23
 via1 0 $y_clk_bar
 
 # VDD from each PMOS source column up to a metal2 bar, and from there to the tap rail
@@ -387,7 +375,7 @@ foreach side {-1 1} pre {XPREON XPREOP} latch {XLATPN XLATPP} int_pre {XPREIP XP
 wire metal2 [tcl::mathfunc::min {*}$sources_p] $y_vdd_bar [tcl::mathfunc::max {*}$sources_p] $y_vdd_bar 0.26
 foreach x [list [expr {-$x_latch}] $x_latch] {
     via1 $x $y_vdd_bar
-    wire metal1 $x $y_vdd_bar $x $y_rail
+    wire metal1 $x $y_vdd_bar $x $y_rail 0.23
 }
 
 # Integrating capacitors

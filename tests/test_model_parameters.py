@@ -233,12 +233,17 @@ def shared_deck(folder, name, header):
     return deck
 
 
-def test_a_shared_block_run_is_run_once_and_copied(tmp_path, monkeypatch):
+def shared_setup(tmp_path, monkeypatch, header_text=".temp 27\n"):
+    """A header for the decks and the shared runs' folder, with a short poll."""
     header = tmp_path / "header.spice"
-    header.write_text("* header of one bench\n.temp 27\n")
-    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "echo figure = $$; echo $$ > wave.txt"))
+    header.write_text(header_text)
     monkeypatch.setattr(blocks, "POLL_S", 0.1)
-    shared = blocks.SharedRuns(tmp_path / "shared")
+    return header, blocks.SharedRuns(tmp_path / "shared")
+
+
+def test_a_shared_block_run_is_run_once_and_copied(tmp_path, monkeypatch):
+    header, shared = shared_setup(tmp_path, monkeypatch, "* header of one bench\n.temp 27\n")
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "echo figure = $$; echo $$ > wave.txt"))
     first, _ = blocks.run_decks([shared_deck(tmp_path, "model", header)], shared)
     header.write_text("* header of the other bench\n.temp 27\n")
     second, _ = blocks.run_decks([shared_deck(tmp_path, "agreement", header)], shared)
@@ -248,11 +253,8 @@ def test_a_shared_block_run_is_run_once_and_copied(tmp_path, monkeypatch):
 
 
 def test_a_block_run_of_another_circuit_is_not_shared(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 27\n")
+    header, shared = shared_setup(tmp_path, monkeypatch)
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "echo figure = $$"))
-    monkeypatch.setattr(blocks, "POLL_S", 0.1)
-    shared = blocks.SharedRuns(tmp_path / "shared")
     first, _ = blocks.run_decks([shared_deck(tmp_path, "tt", header)], shared)
     header.write_text(".temp 125\n")
     second, _ = blocks.run_decks([shared_deck(tmp_path, "hot", header)], shared)
@@ -260,11 +262,8 @@ def test_a_block_run_of_another_circuit_is_not_shared(tmp_path, monkeypatch):
 
 
 def test_a_bench_waits_for_a_shared_run_in_progress(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 27\n")
+    header, shared = shared_setup(tmp_path, monkeypatch)
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "echo figure = $$"))
-    monkeypatch.setattr(blocks, "POLL_S", 0.1)
-    shared = blocks.SharedRuns(tmp_path / "shared")
     owner = shared_deck(tmp_path, "model", header)
     (owner.parent / "run.log").write_text("figure = 7\n")
     lock = shared.take(owner)
@@ -280,10 +279,7 @@ def test_a_bench_waits_for_a_shared_run_in_progress(tmp_path, monkeypatch):
 
 
 def test_a_failed_shared_run_is_run_again_by_the_next_bench(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 27\n")
-    monkeypatch.setattr(blocks, "POLL_S", 0.1)
-    shared = blocks.SharedRuns(tmp_path / "shared")
+    header, shared = shared_setup(tmp_path, monkeypatch)
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "exit 3"))
     with pytest.raises(logs.RunError, match="exit 3"):
         blocks.run_decks([shared_deck(tmp_path, "model", header)], shared)

@@ -143,10 +143,17 @@ class SharedRuns:
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.copied = []
+        self.keys = {}
+
+    def key(self, deck):
+        """The deck's content key, read once: a waiting bench asks for it at every poll."""
+        if deck not in self.keys:
+            self.keys[deck] = deck_key(deck)
+        return self.keys[deck]
 
     def take(self, deck):
         """A held lock on the deck's key, or None while another bench holds it."""
-        handle = open(self.folder / f"{deck_key(deck)}.lock", "w")
+        handle = open(self.folder / f"{self.key(deck)}.lock", "w")
         try:
             fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
         except BlockingIOError:
@@ -155,7 +162,7 @@ class SharedRuns:
         return handle
 
     def record(self, deck):
-        return self.folder / f"{deck_key(deck)}.done"
+        return self.folder / f"{self.key(deck)}.done"
 
     def copy(self, deck):
         """Copy a finished run of the same deck into this deck's folder; False if there is none."""
@@ -179,10 +186,7 @@ def run_decks(decks, shared=None):
     A non-zero exit, an error line, an empty log or a run that deadlocks more than RESTARTS
     times fails the whole set.
     """
-    runs = []
-    for deck in decks:
-        deck = Path(deck)
-        runs.append({"deck": deck, "process": None, "lock": None, "copied": False})
+    runs = [{"deck": Path(deck), "process": None, "lock": None, "copied": False} for deck in decks]
     restarted = 0
 
     def begin(run):
@@ -194,7 +198,7 @@ def run_decks(decks, shared=None):
                 run["copied"] = True
                 run["lock"].close()
                 return
-        run.update(start(run["deck"]), lock=run["lock"])
+        run.update(start(run["deck"]))
 
     for run in runs:
         begin(run)
@@ -225,14 +229,12 @@ def run_decks(decks, shared=None):
 
     texts, failures = [], []
     for run in runs:
+        status = 0 if run["copied"] else run["process"].wait()
         if not run["copied"]:
-            status = run["process"].wait()
             run["log"].close()
         text = (run["deck"].parent / "run.log").read_text(errors="replace")
         first = NGSPICE_ERROR.search(text)
-        if run["copied"]:
-            status = 0
-        elif status == 0 and not first and text.strip() and shared is not None:
+        if not run["copied"] and status == 0 and not first and text.strip() and shared is not None:
             shared.record(run["deck"]).write_text(str(run["deck"].parent.resolve()))
         if run["lock"] is not None:
             run["lock"].close()

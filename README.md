@@ -143,7 +143,7 @@ tone's codes as they were and to move no row's figure by more than a small fract
 (the tone's power 17.34 against 17.27 µW, core_alpha_match at ff_hot 0.0022 against 0.0024%;
 doc/failures.md): the converter harness sets ngspice's xtrtol to 7, since
 ngspice otherwise tightens trtol to 1 for the whole circuit around the controller's d_cosim (the
-converter at tt took 519 against 725 s of CPU); the model and agreement benches share their block
+converter at tt took 519 against 725 s of CPU, two runs side by side on this machine); the model and agreement benches share their block
 runs at each corner, whichever comes first running them (the agreement bench's log names the four
 runs that it copied); the core's hold deck runs with a 1 ns step limit instead of 0.1 ns (32
 against 147 s at tt) and its weights deck at reltol 1e-4; and the two planted faults that move

@@ -149,8 +149,9 @@ runs that it copied); the core's hold deck runs with a 1 ns step limit instead o
 against 147 s at tt) and its weights deck at reltol 1e-4; and the two planted faults that move
 weights are caught by the core's own core_weight_error row, whose bench is the weights deck alone,
 instead of by rows of the whole model bench. The CI run on 46b4ce1 took 1224 s of wall time and
-148 CPU minutes on 8 cores; the main configuration's sign-off (converter, tone, sampler, model
-and agreement at their corners) is the critical path.
+148 CPU minutes on 8 cores; a rerun on 5116d12, after refactors that changed no figure (every
+row's value the same), took 1539 s and 182 CPU minutes on the same machine. The main configuration's sign-off (converter, tone, sampler, model
+and agreement at their corners; its tone bench is the longest single run) is the critical path.
 
 Every block's shortest bench, the core's included, also held its rows at the four crossings of
 process, supply, temperature and passives on the drawn core (revision f0aa466, doc/crossings.md,

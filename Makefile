@@ -2,11 +2,14 @@
 
 BUILD := build
 IVERILOG := iverilog -g2012
+PDK_ROOT ?= /opt/pdk
+# The kit's cell models for the controller's clock gates, read as library files
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+KIT_MODELS := -DFUNCTIONAL -DUNIT_DELAY=\#1 -l $(KIT_VERILOG)/primitives.v -l $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
 .PHONY: all setup controller logic layout layout-png test converter flow crossings mismatch supply plots datasheet clean
 
 LAYOUT_CELLS := sar_comparator sar_latch sar_bootstrap sar_cdac sar_core
-PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -20,14 +23,14 @@ controller: $(BUILD)/sar_ctrl.vvp
 
 $(BUILD)/sar_ctrl.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 	mkdir -p $(BUILD)
-	$(IVERILOG) -o $@ $^
+	$(IVERILOG) -o $@ $^ $(KIT_MODELS)
 
 # The controller's self-checking bench and its reset test, in Icarus alone
 logic:
 	mkdir -p $(BUILD)/logic
-	$(IVERILOG) -o $(BUILD)/logic/sar_ctrl_tb.vvp benches/logic/sar_ctrl_tb.sv benches/logic/sar_analog_model.sv rtl/sar_ctrl.sv
+	$(IVERILOG) -o $(BUILD)/logic/sar_ctrl_tb.vvp benches/logic/sar_ctrl_tb.sv benches/logic/sar_analog_model.sv rtl/sar_ctrl.sv $(KIT_MODELS)
 	vvp -n $(BUILD)/logic/sar_ctrl_tb.vvp
-	$(IVERILOG) -o $(BUILD)/logic/sar_ctrl_reset_tb.vvp benches/logic/sar_ctrl_reset_tb.sv rtl/sar_ctrl.sv
+	$(IVERILOG) -o $(BUILD)/logic/sar_ctrl_reset_tb.vvp benches/logic/sar_ctrl_reset_tb.sv rtl/sar_ctrl.sv $(KIT_MODELS)
 	vvp -n $(BUILD)/logic/sar_ctrl_reset_tb.vvp
 
 # Each script writes build/layout/CELL.gds itself. Magic in batch mode exits 0 after a Tcl

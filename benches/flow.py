@@ -1,4 +1,8 @@
-"""sar_ctrl through the stock OpenROAD flow, then timed and measured on the routed block."""
+"""sar_ctrl through the stock OpenROAD flow, then timed and measured on the routed block.
+
+The power figure is measured: the routed netlist, simulated in Icarus with the kit's cell models
+over 32 conversions of a slow ramp, writes a VCD that OpenROAD reads into its power report at tt.
+The figure from an assumed input activity of 0.5 is printed beside it."""
 
 import math
 import os
@@ -8,10 +12,21 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import logic  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "sar_ctrl.sdc"
 CORNER_SCRIPT = ROOT / "flow" / "corner.tcl"
+POWER_SCRIPT = ROOT / "flow" / "power.tcl"
+
+# The activity bench: the routed netlist converts a slow ramp around the behavioural analog model
+ACTIVITY_BENCH = ["benches/logic/sar_ctrl_activity_tb.sv", "benches/logic/sar_analog_model.sv"]
+ACTIVITY_SCOPE = "sar_ctrl_activity_tb/controller"
+ACTIVITY_FIELDS = ["frames", "codes", "unknown", "out_of_order"]
+POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Total")
 LIBRARY = "sky130_fd_sc_hd"
 STAGE = Path("sky130hd") / "sar_ctrl" / "base"
 
@@ -60,21 +75,58 @@ def worst_slack(text, check):
     return number(found[0], f"worst slack {check}")
 
 
-def total_power_uw(text):
-    """Total power in uW from the Total row of report_power (in W)."""
+def power_groups_uw(text):
+    """Sequential, Combinational, Clock and Total power in uW from report_power's table (in W)."""
     header = re.search(r"^Group\s+Internal\s+Switching\s+Leakage\s+Total", text, re.M)
     if not header:
         raise FlowError("no report_power table in the power report")
-    rows = re.findall(r"^Total\s+(.*)$", text[header.end():], re.M)
-    if len(rows) != 1:
-        raise FlowError(f"{len(rows)} Total rows in the power report, 1 expected")
-    fields = rows[0].split()
-    if len(fields) < 4:
-        raise FlowError(f"short Total row in the power report: '{rows[0].strip()}'")
-    watts = number(fields[3], "total power")
-    if watts <= 0:
-        raise FlowError(f"total power of {fields[3]} W")
-    return watts * 1e6
+    groups = {}
+    for group in POWER_GROUPS:
+        rows = re.findall(rf"^{group}\s+(.*)$", text[header.end():], re.M)
+        if len(rows) != 1:
+            raise FlowError(f"{len(rows)} {group} rows in the power report, 1 expected")
+        fields = rows[0].split()
+        if len(fields) < 4:
+            raise FlowError(f"short {group} row in the power report: '{rows[0].strip()}'")
+        groups[group] = number(fields[3], f"{group.lower()} power") * 1e6
+    if groups["Total"] <= 0:
+        raise FlowError(f"total power of {groups['Total']} uW")
+    parts = sum(groups[group] for group in POWER_GROUPS[:-1])
+    if parts > groups["Total"] * 1.001 + 1e-6:
+        raise FlowError(f"the groups add up to {parts:.4f} uW, more than the total {groups['Total']:.4f} uW")
+    return groups
+
+
+def total_power_uw(text):
+    """Total power in uW from the Total row of report_power (in W)."""
+    return power_groups_uw(text)["Total"]
+
+
+def annotated_pins(text):
+    """Pins annotated from the VCD, which must be every pin of the netlist that has an activity."""
+    annotated = re.findall(r"^Annotated (\d+) pin activities\.\s*$", text, re.M)
+    if len(annotated) != 1:
+        raise FlowError(f"{len(annotated)} 'Annotated N pin activities' lines in the power log, 1 expected")
+    unannotated = re.findall(r"^unannotated\s+(\S+)\s*$", text, re.M)
+    if len(unannotated) != 1 or not unannotated[0].isdigit():
+        raise FlowError("the power log has no readable 'unannotated' count")
+    if int(annotated[0]) == 0:
+        raise FlowError("the VCD annotated no pin")
+    if int(unannotated[0]) != 0:
+        raise FlowError(f"{unannotated[0]} pins have no activity from the VCD")
+    return int(annotated[0])
+
+
+def activity_summary(text):
+    """The activity bench's counts, which must show a whole window of known, rising codes."""
+    counts = logic.parse_summary(text, "sar_ctrl_activity", ACTIVITY_FIELDS)
+    if counts["frames"] == 0 or counts["codes"] != counts["frames"]:
+        raise FlowError(f"{counts['codes']} codes in a window of {counts['frames']} frames")
+    if counts["unknown"]:
+        raise FlowError(f"{counts['unknown']} codes of the routed netlist were unknown")
+    if counts["out_of_order"]:
+        raise FlowError(f"{counts['out_of_order']} codes of the routed netlist did not rise with the ramp")
+    return counts
 
 
 def read(path, what):
@@ -107,27 +159,61 @@ def run_flow(work):
     return orfs
 
 
-def run_corner(orfs, corner, work):
+def run_corner(orfs, corner, work, script=CORNER_SCRIPT, name=None, extra=None):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     liberty = kit / "sky130A" / "libs.ref" / LIBRARY / "lib" / f"{LIBRARY}__{corner}.lib"
     if not liberty.is_file():
         raise FlowError(f"no Liberty for {corner} at {liberty}")
     env = dict(os.environ, CORNER_LIBERTY=str(liberty), FLOW_RESULTS=str(orfs / "results" / STAGE),
-               FLOW_SDC=str(SDC))
-    log = work / f"{corner}.log"
+               FLOW_SDC=str(SDC), **(extra or {}))
+    log = work / f"{name or corner}.log"
     with open(log, "w") as output:
         done = subprocess.run(
-            ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(CORNER_SCRIPT)],
+            ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)],
             cwd=work, env=env, stdout=output, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise FlowError(f"openroad at {corner} stopped with exit code {done.returncode} ({log}):\n{tail(log)}")
     return log.read_text(errors="replace")
 
 
+def run_activity(orfs, work):
+    """Simulates the routed netlist with the kit's cell models and returns its VCD."""
+    folder = work / "activity"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    netlist = orfs / "results" / STAGE / "6_final.v"
+    read(netlist, "routed netlist")
+    image = folder / "sar_ctrl_activity.vvp"
+    sources = [str(ROOT / source) for source in ACTIVITY_BENCH]
+    try:
+        models = logic.kit_models()
+    except logic.BenchError as error:
+        raise FlowError(str(error))
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources, str(netlist), *models],
+                              cwd=folder, capture_output=True, text=True)
+    (folder / "compile.log").write_text(compiled.stdout + compiled.stderr)
+    if compiled.returncode != 0 or not image.is_file():
+        raise FlowError(f"the activity bench did not compile (iverilog exit {compiled.returncode}):\n"
+                        f"{compiled.stdout}{compiled.stderr}")
+    ran = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True)
+    output = ran.stdout + ran.stderr
+    (folder / "run.log").write_text(output)
+    if ran.returncode != 0:
+        raise FlowError(f"the activity bench stopped (vvp exit {ran.returncode}):\n{output[-2000:]}")
+    try:
+        activity_summary(output)
+    except logic.BenchError as error:
+        raise FlowError(f"activity bench: {error}")
+    vcd = folder / "sar_ctrl_activity.vcd"
+    if not vcd.is_file() or vcd.stat().st_size == 0:
+        raise FlowError(f"the activity bench wrote no VCD at {vcd}")
+    return vcd
+
+
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     work.mkdir(parents=True, exist_ok=True)
-    for tool in ("make", "yosys", "openroad"):
+    for tool in ("make", "yosys", "openroad", "iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise FlowError(f"{tool} is not installed")
 
@@ -138,12 +224,23 @@ def main():
         read(orfs / "reports" / STAGE / "5_route_drc.rpt", "detailed-route DRC report"))
     setup = worst_slack(run_corner(orfs, SETUP_CORNER, work), "max")
     hold = worst_slack(run_corner(orfs, HOLD_CORNER, work), "min")
-    power = total_power_uw(run_corner(orfs, POWER_CORNER, work))
+    assumed = total_power_uw(run_corner(orfs, POWER_CORNER, work))
+
+    vcd = run_activity(orfs, work)
+    measured_log = run_corner(orfs, POWER_CORNER, work, script=POWER_SCRIPT, name="power_measured",
+                              extra={"ACTIVITY_VCD": str(vcd), "ACTIVITY_SCOPE": ACTIVITY_SCOPE})
+    pins = annotated_pins(measured_log)
+    measured = power_groups_uw(measured_log)
 
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
-    print(f"power_uw = {power:.2f}")
+    print(f"power_uw = {measured['Total']:.2f}")
+    print(f"power_sequential_uw = {measured['Sequential']:.2f}")
+    print(f"power_combinational_uw = {measured['Combinational']:.2f}")
+    print(f"power_clock_uw = {measured['Clock']:.2f}")
+    print(f"power_assumed_uw = {assumed:.2f}")
+    print(f"annotated_pins = {pins}")
 
 
 if __name__ == "__main__":

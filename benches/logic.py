@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
 
 BENCHES = {
     "sar_ctrl_tb": ["benches/logic/sar_ctrl_tb.sv", "benches/logic/sar_analog_model.sv", "rtl/sar_ctrl.sv"],
@@ -21,6 +22,17 @@ RESET_FIELDS = ["unknown_outputs"]
 
 class BenchError(RuntimeError):
     """A bench that did not compile, did not finish or printed no readable summary."""
+
+
+def kit_models():
+    """iverilog arguments for the kit's cell models, which the controller's clock gates and the
+    routed netlist use. They are read as library files, so that only the cells instantiated are
+    elaborated, with the kit's functional views and a unit delay on its flip-flops."""
+    files = [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v"]
+    for path in files:
+        if not path.is_file():
+            raise BenchError(f"the kit's cell models are missing: no {path}")
+    return ["-DFUNCTIONAL", "-DUNIT_DELAY=#1", *(arg for path in files for arg in ("-l", str(path)))]
 
 
 def parse_summary(text, prefix, fields):
@@ -68,7 +80,7 @@ def run_bench(name, folder):
     image = folder / f"{name}.vvp"
     image.unlink(missing_ok=True)
 
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), *sources],
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), *sources, *kit_models()],
                               cwd=ROOT, capture_output=True, text=True)
     (folder / f"{name}.compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0 or not image.is_file():

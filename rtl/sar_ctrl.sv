@@ -1,8 +1,14 @@
 // Synchronous SAR controller for cicada-sar. A 16-clock frame resets the bottom plates in
 // cycle 0, samples in cycles 1 to 3 and takes one decision at each rising edge from cycle 5
 // to the next cycle 0. Each decision raises its weight on the side whose top plate was lower,
-// and the accumulator adds the weights of the decisions that were 1, so CODE is the plain
-// weighted sum. Everything runs on the rising edge.
+// so CTRL_N ends the frame holding every decision but the last (a low bit is a 1), and CODE is
+// formed once, at the edge into cycle 0, as the weighted sum of those bits and the last
+// decision. Everything runs on the rising edge.
+//
+// Power: only the cycle counter takes every clock. Every other register sits behind one of the
+// kit's clock gates and is clocked only in the cycles where it can change: each CTRL pair at its
+// own decision and at cycle 0, the CODE register once a frame, the frame flags three times a
+// frame and the reset synchroniser until it has released.
 `timescale 1ns / 1ps
 
 module sar_ctrl (
@@ -34,64 +40,86 @@ module sar_ctrl (
     endcase
   endfunction
 
-  // reset synchroniser
+  logic [3:0] cycle;
+  logic       converting;
   logic [1:0] reset_sync;
-  always_ff @(posedge clk or negedge rst_n)
+  wire        run_n = reset_sync[1];
+
+  // the edge that ends each cycle: into cycle 0 (last decision, plates back to VSS), into
+  // cycle 1 (sampling starts), into cycle 4 (sampling ends), into cycle 5 + k (decision k)
+  wire        to_zero   = cycle == 4'd15;
+  wire        to_sample = cycle == 4'd0;
+  wire        to_hold   = cycle == 4'd3;
+
+  // reset synchroniser, clocked until it has released
+  logic sync_clk;
+  sky130_fd_sc_hd__dlclkp_1 sync_gate (.GCLK(sync_clk), .GATE(!run_n), .CLK(clk));
+
+  always_ff @(posedge sync_clk or negedge rst_n)
     if (!rst_n) reset_sync <= 2'b00;
     else        reset_sync <= {reset_sync[0], 1'b1};
-  wire run_n = reset_sync[1];
 
-  logic [3:0] cycle;
-  logic [9:0] sum;
-  logic       converting;
+  // frame counter, the only register on the free-running clock
+  always_ff @(posedge clk or negedge run_n)
+    if (!run_n) cycle <= 4'd0;
+    else        cycle <= cycle + 4'd1;
 
-  wire [3:0] next_cycle = cycle + 4'd1;
-  wire [3:0] step = next_cycle - 4'd5;  // decision index 0 to 10 in cycles 5 to 15
+  // frame flags
+  logic frame_clk;
+  sky130_fd_sc_hd__dlclkp_1 frame_gate (.GCLK(frame_clk), .GATE(to_zero || to_sample || to_hold), .CLK(clk));
 
-  always_ff @(posedge clk or negedge run_n) begin
+  always_ff @(posedge frame_clk or negedge run_n)
     if (!run_n) begin
-      cycle      <= 4'd0;
       sample     <= 1'b0;
-      ctrl_p     <= '1;
-      ctrl_n     <= '1;
-      sum        <= '0;
       converting <= 1'b0;
-      code       <= '0;
       valid      <= 1'b0;
-    end else begin
-      cycle <= next_cycle;
-      valid <= 1'b0;
-
-      case (next_cycle)
-        4'd0: begin
-          // last decision, then bottom plates back to VSS
-          ctrl_p <= '1;
-          ctrl_n <= '1;
-          if (converting) begin
-            code  <= sum + {9'd0, comp};
-            valid <= 1'b1;
-          end
-          converting <= 1'b0;
-        end
-        4'd1: begin
-          sample <= 1'b1;
-          sum    <= '0;
-        end
-        4'd2, 4'd3: ;
-        4'd4: begin
-          sample     <= 1'b0;
-          converting <= 1'b1;
-        end
-        default: begin
-          if (comp) begin
-            sum <= sum + weight(step);
-            ctrl_n[10 - step] <= 1'b0;
-          end else begin
-            ctrl_p[10 - step] <= 1'b0;
-          end
-        end
-      endcase
+    end else if (to_zero) begin
+      valid      <= converting;
+      converting <= 1'b0;
+    end else if (to_sample) begin
+      sample <= 1'b1;
+      valid  <= 1'b0;
+    end else begin  // to_hold, the gate's third cycle
+      sample     <= 1'b0;
+      converting <= 1'b1;
     end
+
+  // CTRL pairs. Both bits are high from cycle 0 to decision k; at decision k the side whose top
+  // plate was lower goes low (ctrl_n when comp is 1), so the pair takes comp and its inverse,
+  // and at cycle 0 both go high again. The gate of pair k opens for those two edges only.
+  for (genvar k = 0; k < 11; k++) begin : pair
+    localparam logic [3:0] DECISION = 4'(4 + k);  // the cycle that ends with decision k
+    localparam int         BIT      = 10 - k;
+    wire  open_gate = to_zero || cycle == DECISION;
+    logic pair_clk;
+    sky130_fd_sc_hd__dlclkp_1 gate (.GCLK(pair_clk), .GATE(open_gate), .CLK(clk));
+
+    always_ff @(posedge pair_clk or negedge run_n)
+      if (!run_n) begin
+        ctrl_p[BIT] <= 1'b1;
+        ctrl_n[BIT] <= 1'b1;
+      end else begin
+        ctrl_p[BIT] <= to_zero || comp;
+        ctrl_n[BIT] <= to_zero || !comp;
+      end
   end
+
+  // CODE from the decisions that CTRL_N holds and the last one, clocked once a frame. The adder
+  // sees the decisions only in cycle 15, so that it settles twice a frame rather than at every
+  // decision and again at every reset of the plates.
+  wire  [10:0] decisions = to_zero ? ~ctrl_n : 11'd0;
+  logic [9:0]  decided;
+  always_comb begin
+    decided = 10'd0;
+    for (int k = 0; k < 11; k++)
+      if (decisions[10 - k]) decided = decided + weight(4'(k));
+  end
+
+  logic code_clk;
+  sky130_fd_sc_hd__dlclkp_1 code_gate (.GCLK(code_clk), .GATE(to_zero && converting), .CLK(clk));
+
+  always_ff @(posedge code_clk or negedge run_n)
+    if (!run_n) code <= 10'd0;
+    else        code <= decided + {9'd0, comp};
 
 endmodule

@@ -25,7 +25,8 @@ module sar_ctrl_cosim (
 
   assign digital_out = {sample, ctrl_p, ctrl_n, valid};
 
-  // code log for the benches' post scripts
-  always @(posedge valid) $display("sar_ctrl: time_ns=%0.3f code=%0d", $realtime, code);
+  // code log for the benches' post scripts, written at the end of the time step, after CODE and
+  // VALID (clocked through different clock gates) have both been updated
+  always @(posedge valid) $strobe("sar_ctrl: time_ns=%0.3f code=%0d", $realtime, code);
 
 endmodule

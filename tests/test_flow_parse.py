@@ -74,3 +74,54 @@ def test_garbled_total_power_fails():
     text = case("power_tt.txt").replace("5.6070e-05", "5.6070e-0S")
     with pytest.raises(flow.FlowError, match="'5.6070e-0S' is not a number"):
         flow.total_power_uw(text)
+
+
+def test_measured_power_groups():
+    groups = flow.power_groups_uw(case("power_measured.txt"))
+    assert groups["Sequential"] == pytest.approx(4.1517)
+    assert groups["Combinational"] == pytest.approx(4.7142)
+    assert groups["Clock"] == pytest.approx(6.8643)
+    assert groups["Total"] == pytest.approx(15.73)
+
+
+def test_missing_clock_group_fails():
+    text = case("power_measured.txt").replace("Clock    ", "Clocks   ")
+    with pytest.raises(flow.FlowError, match="0 Clock rows"):
+        flow.power_groups_uw(text)
+
+
+def test_groups_over_the_total_fail():
+    text = case("power_measured.txt").replace("6.8643e-06", "9.8643e-06")
+    with pytest.raises(flow.FlowError, match="more than the total"):
+        flow.power_groups_uw(text)
+
+
+def test_every_pin_annotated():
+    assert flow.annotated_pins(case("power_measured.txt")) == 1026
+
+
+def test_unannotated_pins_fail():
+    text = case("power_measured.txt").replace("unannotated     0", "unannotated     12")
+    with pytest.raises(flow.FlowError, match="12 pins have no activity from the VCD"):
+        flow.annotated_pins(text)
+
+
+def test_no_annotation_line_fails():
+    text = case("power_measured.txt").replace("Annotated 1026 pin", "Read 1026 pin")
+    with pytest.raises(flow.FlowError, match="0 'Annotated N pin activities' lines"):
+        flow.annotated_pins(text)
+
+
+def test_activity_window():
+    line = "sar_ctrl_activity: frames=32 codes=32 unknown=0 out_of_order=0\n"
+    assert flow.activity_summary(line)["codes"] == 32
+
+
+@pytest.mark.parametrize("line, message", [
+    ("frames=32 codes=31 unknown=0 out_of_order=0", "31 codes in a window of 32 frames"),
+    ("frames=32 codes=32 unknown=2 out_of_order=0", "2 codes of the routed netlist were unknown"),
+    ("frames=32 codes=32 unknown=0 out_of_order=1", "1 codes of the routed netlist did not rise"),
+])
+def test_activity_window_faults(line, message):
+    with pytest.raises(flow.FlowError, match=message):
+        flow.activity_summary(f"sar_ctrl_activity: {line}\n")

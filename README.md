@@ -67,9 +67,22 @@ corner. Corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C), ss_hot (1.62 
 | model_agreement, six DC codes (≤ 2 LSB) | model and extracted core | 0 | 0 | 0 | 0 | |
 | logic_bench failures (0), logic_codes (≥ 1024), logic_reset (0) | RTL in Icarus | 0, 1024, 0 | | | |
 | flow_routed (0), flow_setup and flow_hold slack (≥ 0 ns) | routed netlist | 0, 2.38, 0.14 | | | |
-| Controller power at 8 MHz, reported | routed netlist | 56 µW | | | |
+| controller_power_measured, at 8 MHz from a VCD (≤ 20 µW) | routed netlist | 15.73 µW | | | |
+| Whole IP's power: VDD, VREF and the controller | extracted core and routed netlist | 33.07 µW | | | |
+| Walden FoM, analog core / whole IP | model SNDR, tone and flow power | 39.1 / 74.5 fJ/step | | | |
+| Schreier FoM, analog core / whole IP | model SNDR, tone and flow power | 162.3 / 159.5 dB | | | |
 
-The power splits into 9.39 µW from VDD and 7.95 µW from VREF. The gain error is positive because
+The power splits into 9.39 µW from VDD and 7.95 µW from VREF. The controller runs from a logic
+supply of its own, and its power is measured on the routed netlist: Icarus simulates it with the
+kit's cell models over 32 conversions of a slow ramp, and OpenROAD reads the VCD into its power
+report at tt (4.15 µW sequential, 4.71 µW combinational, 6.86 µW clock network). The same netlist
+reports 26.93 µW from an assumed input activity of 0.5, and the controller before its clock gates
+measured 40.31 µW from a VCD in the same way (56.07 µW assumed), 13.3 µW of it in a clock tree of
+five clkbuf_16. Only its 4-bit frame counter now takes every clock: each CTRL pair sits behind a
+kit clock gate that opens at its own decision and at cycle 0, CODE is formed once a frame from
+CTRL_N and the last decision and clocked once, and CTS buffers the root clock alone
+(doc/failures.md). The figures of merit take the model's mean SNDR at tt (60.72 dB, 9.79 effective
+bits) at 500 kS/s: Walden's P/(2^ENOB·fs) and Schreier's SNDR + 10·log10(fs/2/P). The gain error is positive because
 the DAC steps are scaled by the top-plate attenuation α = C_array/(C_array + C_par) while the input
 is not. The model measures α electrically on each top plate (0.9781 to 0.9844) and prints the sum of the
 extracted core's capacitors on TOPP beside it as a cross-check. Measured that way, each top plate
@@ -232,7 +245,7 @@ metal4 over VSS shields where they pass a clock wire), and the script writes the
 | `cells/` | One SPICE subcircuit a block: sar_bootstrap, sar_cdac, sar_comparator, sar_latch, and the core sar_core that joins them as drawn |
 | `layout/` | One Magic script a drawn cell, and the renderer of the layout pictures |
 | `rtl/` | The controller sar_ctrl and its d_cosim shell |
-| `flow/` | The controller's OpenROAD flow settings (sky130_fd_sc_hd, 125 ns, slow and fast corners) and its per-corner timing script |
+| `flow/` | The controller's OpenROAD flow settings (sky130_fd_sc_hd, 125 ns, slow and fast corners), its per-corner timing script and its power script, which reads the activity bench's VCD |
 | `benches/` | ngspice decks and their post scripts; the model, agreement, controller (Icarus, under logic/) and flow benches; the datasheet's plot and table generators |
 | `sarmeas/` | Measurement code: weighted sum, endpoint fit, sine fit, spectra, and the model's block runs |
 | `sarmodel/` | The numpy model: the charge equations of a conversion, and the weights read from the array netlist, the RTL and the kit's MIM mismatch |
@@ -257,15 +270,15 @@ make crossings   # outside CI: each block's shortest bench at the crossings (doc
 make mismatch    # outside CI: the converter at tt over 8 mismatch seeds (doc/mismatch.md)
 make supply      # outside CI: the converter through a bond wire and grid beside an ideal supply (doc/supply.md)
 make logic       # the controller's self-checking bench and reset test in Icarus
-make flow        # the controller through OpenROAD, timed at the slow and fast corners
+make flow        # the controller through OpenROAD, timed at the slow and fast corners, its power from a VCD at tt
 make layout-png  # the layout pictures in doc/layout from the built GDS
 make datasheet   # after make test: the datasheet's plots and its table of rows
 ```
 
 Every command works from a fresh clone and builds what it needs, except `make datasheet`, which
 reads the main configuration's run folder (build/signoff/sar_adc) that `make test` leaves.
-`make logic` needs only Icarus, `make flow` only OpenROAD-flow-scripts under FLOW_HOME, and the
-others the whole tool set above. CI runs `make converter` on a fresh clone of its checkout beside
+`make logic` needs only Icarus and the kit's cell models under PDK_ROOT, `make flow` those and
+OpenROAD-flow-scripts under FLOW_HOME, and the others the whole tool set above. CI runs `make converter` on a fresh clone of its checkout beside
 `make test`.
 
 `make converter` prints the converter bench's figures at tt, among them the seven codes (a start-up

@@ -119,3 +119,12 @@ On the core extracted whole, the converter took 584 s of CPU at tt against about
 ## CI over its CPU budget with the core extracted whole
 The first whole CI run on the drawn core took 289 CPU minutes, against about 200 that fit CI's 120 minutes on a 2-core machine. A run of the main configuration alone (42.9 minutes of wall time, 214 CPU minutes, on 8 cores) showed three causes. ngspice sets trtol to 1 for the whole circuit when it holds XSPICE devices, and the converter harness holds the controller's d_cosim and its bridges, so every converter-class deck took about 40% more time points than the same circuit without them. The agreement bench ran the model's four block decks again at every corner beside the model bench, the same circuits at the same corner. And two planted faults ran the whole model bench, block runs and all, at four corners each. The harness now sets xtrtol=7, ngspice's analog default, which gave the same seven converter codes at all four corners and the same sixteen tone codes at tt, and took the converter at tt from 725 to 519 s of CPU. The model and agreement benches share their block runs: whichever reaches a deck first runs it, and the other copies the result, keyed on the deck's text with its header and netlist read in. core_ctrl_crossed and cdac_every_gap_strapped are now aimed at a row of the core's own configuration, core_weight_error, whose bench is the model's weights deck alone (97 s at tt); the strap fault reads 0.33 LSB there at ff_hot against its 0.25 limit and 0.24 at ss_cold.
 The CI run after those changes passed in 1874 s with 228 CPU minutes, still over the budget. Two decks of the core's own configuration, which runs at reltol 1e-5, made most of the rest. core_hold ran with a 0.1 ns step limit: at 1 ns it gives the same alpha match at tt (0.00247%) and 0.00225 against 0.00243% at ff_hot in 32 against 147 s of CPU at tt, and the wide-TOPN fault still reads 0.150% at ff_hot. The weights deck ran at the core's 1e-5: it now sets the main configuration's 1e-4 itself, which gave every weight at tt within 0.001 unit in 25 against 97 s of wall time, and the strap fault still reads 0.334 LSB at ff_hot.
+
+## The controller's clock tree drew half its power
+Measured from a VCD of the routed netlist, the first gated controller drew 27.2 uW at tt, and 14.3 uW of it was clock buffers: CTS had built a three-buffer tree of clkbuf_4 behind each of the 14 clock gates, even where a gate drives two flip-flops, and balanced the trees against the frame counter's with five delay buffers and a bufinv_16 load. The controller before the change, with no gates, had spent 13.3 uW in five clkbuf_16. CTS now buffers only the root clock (`-clk_nets clk`), from clkbuf_1 and clkbuf_2, with no dummy load and no insertion-delay buffers, so each gate drives its flip-flops directly and hold is repaired in the data paths. The three root buffers draw 3.0 uW, and the controller 15.73 uW; the setup slack at ss_n40C_1v60 is 1.02 ns and the hold slack at ff_n40C_1v95 0.13 ns.
+
+## Clock-gate enables of a generate loop were unknown in Icarus
+Written as `.GATE(to_zero || cycle == 4'd4 + k)` in a generate loop over the CTRL pairs, every pair's enable was X in Icarus 13 although cycle and to_zero were known, so the CTRL bits stayed X and the controller's bench failed every conversion. Each loop iteration now names its decision cycle and CTRL bit as localparams and its enable as a wire, and the bench passes.
+
+## CODE read one frame late from the routed netlist
+The activity bench first read CODE at the rising edge of VALID. In the routed netlist with the kit's unit-delay flip-flops both change 1 ns after the clock edge in the same time step, and the bench read the previous frame's CODE, so the codes stood one frame behind the ramp and one pair came out of order. The bench now reads CODE 10 ns after VALID rises. For the same reason the d_cosim shell, whose CODE and VALID now sit behind different clock gates, logs CODE with `$strobe`, at the end of the time step; the converter's seven codes at tt are the same as before.

@@ -119,7 +119,10 @@ def annotated_pins(text):
 
 def activity_summary(text):
     """The activity bench's counts, which must show a whole window of known, rising codes."""
-    counts = logic.parse_summary(text, "sar_ctrl_activity", ACTIVITY_FIELDS)
+    try:
+        counts = logic.parse_summary(text, "sar_ctrl_activity", ACTIVITY_FIELDS)
+    except logic.BenchError as error:
+        raise FlowError(f"activity bench: {error}")
     if counts["frames"] == 0 or counts["codes"] != counts["frames"]:
         raise FlowError(f"{counts['codes']} codes in a window of {counts['frames']} frames")
     if counts["unknown"]:
@@ -200,10 +203,7 @@ def run_activity(orfs, work):
     (folder / "run.log").write_text(output)
     if ran.returncode != 0:
         raise FlowError(f"the activity bench stopped (vvp exit {ran.returncode}):\n{output[-2000:]}")
-    try:
-        activity_summary(output)
-    except logic.BenchError as error:
-        raise FlowError(f"activity bench: {error}")
+    activity_summary(output)
     vcd = folder / "sar_ctrl_activity.vcd"
     if not vcd.is_file() or vcd.stat().st_size == 0:
         raise FlowError(f"the activity bench wrote no VCD at {vcd}")

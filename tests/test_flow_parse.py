@@ -125,3 +125,8 @@ def test_activity_window():
 def test_activity_window_faults(line, message):
     with pytest.raises(flow.FlowError, match=message):
         flow.activity_summary(f"sar_ctrl_activity: {line}\n")
+
+
+def test_activity_without_summary_fails():
+    with pytest.raises(flow.FlowError, match="no 'sar_ctrl_activity:' summary line"):
+        flow.activity_summary("VCD info: dumpfile opened\n")

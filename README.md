@@ -39,9 +39,11 @@ latch and the kit's buffers and clock gate as drawn in it, so no row carries sig
 schematic" label and no wiring is estimated any more. That was confirmed in the run folders: the
 netlist that the converter simulates holds one flat sar_core with all 2,316 MIM devices of the
 drawn cells and no instance of another drawn cell. The figures below come from one whole run of
-`.ci/run` on a clean clone of revision 46b4ce1 (every configuration's sign-off at once on 8 cores),
+`.ci/run` on a clean clone of revision 2bc0df7 (every configuration's sign-off at once on 8 cores),
 which passed: every configuration PASS except sar_bootstrap's open stress row, all planted faults
-caught. The converter and the tone run on transistors with the controller in ngspice's d_cosim
+caught. Every row's value there is the same as in the run on 46b4ce1, before the controller's clock
+gates, except the controller's own (setup slack 2.38 ns then, hold slack 0.14 ns, 56.07 µW from
+an assumed activity). The converter and the tone run on transistors with the controller in ngspice's d_cosim
 on Icarus. The model takes its parameters from block runs of the same extracted core at the same
 corner. Corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C), ss_hot (1.62 V, 125 °C) and ff_hot
 (1.98 V, 125 °C).
@@ -66,7 +68,7 @@ corner. Corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C), ss_hot (1.62 
 | model_top_coupling, top plate to a switching net (≤ 0.2 fF) | extracted core | 0.034 | 0.034 | 0.034 | 0.034 | |
 | model_agreement, six DC codes (≤ 2 LSB) | model and extracted core | 0 | 0 | 0 | 0 | |
 | logic_bench failures (0), logic_codes (≥ 1024), logic_reset (0) | RTL in Icarus | 0, 1024, 0 | | | |
-| flow_routed (0), flow_setup and flow_hold slack (≥ 0 ns) | routed netlist | 0, 2.38, 0.14 | | | |
+| flow_routed (0), flow_setup and flow_hold slack (≥ 0 ns) | routed netlist | 0, 1.02, 0.13 | | | |
 | controller_power_measured, at 8 MHz from a VCD (≤ 20 µW) | routed netlist | 15.73 µW | | | |
 | Whole IP's power: VDD, VREF and the controller | extracted core and routed netlist | 33.07 µW | | | |
 | Walden FoM, analog core / whole IP | model SNDR, tone and flow power | 39.1 / 74.5 fJ/step | | | |
@@ -75,7 +77,8 @@ corner. Corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C), ss_hot (1.62 
 The power splits into 9.39 µW from VDD and 7.95 µW from VREF. The controller runs from a logic
 supply of its own, and its power is measured on the routed netlist: Icarus simulates it with the
 kit's cell models over 32 conversions of a slow ramp, and OpenROAD reads the VCD into its power
-report at tt (4.15 µW sequential, 4.71 µW combinational, 6.86 µW clock network). The same netlist
+report at tt (4.15 µW sequential, 4.71 µW combinational, 6.86 µW clock network); the kit's
+functional models switch their logic in zero time, so glitches inside it are not counted. The same netlist
 reports 26.93 µW from an assumed input activity of 0.5, and the controller before its clock gates
 measured 40.31 µW from a VCD in the same way (56.07 µW assumed), 13.3 µW of it in a clock tree of
 five clkbuf_16. Only its 4-bit frame counter now takes every clock: each CTRL pair sits behind a
@@ -163,7 +166,9 @@ against 147 s at tt) and its weights deck at reltol 1e-4; and the two planted fa
 weights are caught by the core's own core_weight_error row, whose bench is the weights deck alone,
 instead of by rows of the whole model bench. The CI run on 46b4ce1 took 1224 s of wall time and
 148 CPU minutes on 8 cores; a rerun on 5116d12, after refactors that changed no figure (every
-row's value the same), took 1539 s and 182 CPU minutes on the same machine. The main configuration's sign-off (converter, tone, sampler, model
+row's value the same), took 1539 s and 182 CPU minutes on the same machine, and the run on 2bc0df7,
+whose flow bench adds the activity simulation and a second power report (4.8 minutes for the
+whole flow bench), 1596 s and 191 CPU minutes. The main configuration's sign-off (converter, tone, sampler, model
 and agreement at their corners; its tone bench is the longest single run) is the critical path.
 
 Every block's shortest bench, the core's included, also held its rows at the four crossings of

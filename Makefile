@@ -25,13 +25,10 @@ $(BUILD)/sar_ctrl.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 	mkdir -p $(BUILD)
 	$(IVERILOG) -o $@ $^ $(KIT_MODELS)
 
-# The controller's self-checking bench and its reset test, in Icarus alone
+# The controller's self-checking bench and its reset test, in Icarus alone, as signoff runs them
 logic:
 	mkdir -p $(BUILD)/logic
-	$(IVERILOG) -o $(BUILD)/logic/sar_ctrl_tb.vvp benches/logic/sar_ctrl_tb.sv benches/logic/sar_analog_model.sv rtl/sar_ctrl.sv $(KIT_MODELS)
-	vvp -n $(BUILD)/logic/sar_ctrl_tb.vvp
-	$(IVERILOG) -o $(BUILD)/logic/sar_ctrl_reset_tb.vvp benches/logic/sar_ctrl_reset_tb.sv rtl/sar_ctrl.sv $(KIT_MODELS)
-	vvp -n $(BUILD)/logic/sar_ctrl_reset_tb.vvp
+	SIGNOFF_DIR=$(BUILD)/logic python3 benches/logic.py
 
 # Each script writes build/layout/CELL.gds itself. Magic in batch mode exits 0 after a Tcl
 # error, so the old GDS is removed first and a missing one fails the target with Magic's log.

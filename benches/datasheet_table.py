@@ -108,10 +108,14 @@ def table(configuration, values):
     return "\n".join(lines)
 
 
+def enob(sndr_db):
+    """Effective bits of an SNDR."""
+    return (sndr_db - 1.76) / 6.02
+
+
 def walden_fj(power_uw, sndr_db):
     """Walden's figure of merit, P / (2^ENOB fs), in fJ per conversion step."""
-    enob = (sndr_db - 1.76) / 6.02
-    return power_uw * 1e-6 / (2 ** enob * SAMPLE_RATE_HZ) * 1e15
+    return power_uw * 1e-6 / (2 ** enob(sndr_db) * SAMPLE_RATE_HZ) * 1e15
 
 
 def schreier_db(power_uw, sndr_db):
@@ -130,7 +134,7 @@ def figures_of_merit(values):
     analog = needed[ANALOG_POWER_ROW]
     whole = analog + needed[CONTROLLER_POWER_ROW]
     lines = [f"SNDR {sndr:.2f} dB (row {SNDR_ROW}, the model's mean of 40 seeds at tt), ENOB "
-             f"{(sndr - 1.76) / 6.02:.2f} bits, fs = {SAMPLE_RATE_HZ / 1e3:.0f} kS/s.",
+             f"{enob(sndr):.2f} bits, fs = {SAMPLE_RATE_HZ / 1e3:.0f} kS/s.",
              "",
              "| Power at tt | µW | Walden FoM (fJ/conversion-step) | Schreier FoM (dB) | From |",
              "|---|---|---|---|---|",
@@ -159,6 +163,7 @@ def main():
     text = replace(text, BEGIN, END, table(ROOT / "signoff" / "sar_adc.toml", values), datasheet)
     text = replace(text, FOM_BEGIN, FOM_END, figures_of_merit(values), datasheet)
     datasheet.write_text(text)
+
 
 if __name__ == "__main__":
     main()

@@ -186,23 +186,10 @@ def run_activity(orfs, work):
     folder.mkdir(parents=True)
     netlist = orfs / "results" / STAGE / "6_final.v"
     read(netlist, "routed netlist")
-    image = folder / "sar_ctrl_activity.vvp"
-    sources = [str(ROOT / source) for source in ACTIVITY_BENCH]
     try:
-        models = logic.kit_models()
+        output = logic.run_bench("sar_ctrl_activity", folder, sources=[*ACTIVITY_BENCH, netlist])
     except logic.BenchError as error:
-        raise FlowError(str(error))
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources, str(netlist), *models],
-                              cwd=folder, capture_output=True, text=True)
-    (folder / "compile.log").write_text(compiled.stdout + compiled.stderr)
-    if compiled.returncode != 0 or not image.is_file():
-        raise FlowError(f"the activity bench did not compile (iverilog exit {compiled.returncode}):\n"
-                        f"{compiled.stdout}{compiled.stderr}")
-    ran = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True)
-    output = ran.stdout + ran.stderr
-    (folder / "run.log").write_text(output)
-    if ran.returncode != 0:
-        raise FlowError(f"the activity bench stopped (vvp exit {ran.returncode}):\n{output[-2000:]}")
+        raise FlowError(f"activity bench: {error}")
     activity_summary(output)
     vcd = folder / "sar_ctrl_activity.vcd"
     if not vcd.is_file() or vcd.stat().st_size == 0:

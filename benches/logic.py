@@ -71,23 +71,24 @@ def check_logic(counts):
     return counts
 
 
-def run_bench(name, folder):
-    """Compiles and runs one bench, and returns what it printed."""
-    sources = BENCHES[name]
+def run_bench(name, folder, sources=None):
+    """Compiles one bench with the kit's cell models and runs it in folder, and returns what it
+    printed. Its sources are BENCHES[name] unless given, relative to the project's root."""
+    sources = [ROOT / source for source in (sources or BENCHES[name])]
     for source in sources:
-        if not (ROOT / source).is_file():
+        if not source.is_file():
             raise BenchError(f"{source} is missing")
     image = folder / f"{name}.vvp"
     image.unlink(missing_ok=True)
 
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), *sources, *kit_models()],
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, sources), *kit_models()],
                               cwd=ROOT, capture_output=True, text=True)
     (folder / f"{name}.compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0 or not image.is_file():
         raise BenchError(f"{name} did not compile (iverilog exit {compiled.returncode}):\n"
                          f"{compiled.stdout}{compiled.stderr}")
 
-    ran = subprocess.run(["vvp", "-n", str(image)], cwd=ROOT, capture_output=True, text=True)
+    ran = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True)
     output = ran.stdout + ran.stderr
     (folder / f"{name}.log").write_text(output)
     if ran.returncode != 0 or "FATAL" in output:

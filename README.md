@@ -282,7 +282,7 @@ make datasheet   # after make test: the datasheet's plots and its table of rows
 
 Every command works from a fresh clone and builds what it needs, except `make datasheet`, which
 reads the main configuration's run folder (build/signoff/sar_adc) that `make test` leaves.
-`make logic` needs only Icarus and the kit's cell models under PDK_ROOT, `make flow` those and
+`make logic` needs only Icarus, Python 3 and the kit's cell models under PDK_ROOT, `make flow` those and
 OpenROAD-flow-scripts under FLOW_HOME, and the others the whole tool set above. CI runs `make converter` on a fresh clone of its checkout beside
 `make test`.
 

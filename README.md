@@ -168,7 +168,9 @@ instead of by rows of the whole model bench. The CI run on 46b4ce1 took 1224 s o
 148 CPU minutes on 8 cores; a rerun on 5116d12, after refactors that changed no figure (every
 row's value the same), took 1539 s and 182 CPU minutes on the same machine, and the run on 2bc0df7,
 whose flow bench adds the activity simulation and a second power report (4.8 minutes for the
-whole flow bench), 1596 s and 191 CPU minutes. The main configuration's sign-off (converter, tone, sampler, model
+whole flow bench), 1596 s and 191 CPU minutes; a rerun on a758909, after the controller's benches
+came to share one compile-and-run (every row's value the same), took 1279 s and 151 CPU minutes,
+its tone at tt the longest single run (985 s). The main configuration's sign-off (converter, tone, sampler, model
 and agreement at their corners; its tone bench is the longest single run) is the critical path.
 
 Every block's shortest bench, the core's included, also held its rows at the four crossings of

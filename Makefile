@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 KIT_MODELS := -DFUNCTIONAL -DUNIT_DELAY=\#1 -l $(KIT_VERILOG)/primitives.v -l $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
-.PHONY: all setup controller logic layout layout-png test converter flow crossings mismatch supply plots datasheet clean
+.PHONY: all setup controller logic layout layout-png test converter flow crossings mismatch supply self-timed plots datasheet clean
 
 LAYOUT_CELLS := sar_comparator sar_latch sar_bootstrap sar_cdac sar_core
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -90,6 +90,11 @@ supply: setup layout
 	wait $$ideal || status=1; \
 	test $$status -eq 0 && python3 benches/supply_table.py $(BUILD)/supply > $(BUILD)/supply.md && \
 	cp $(BUILD)/supply.md doc/supply.md
+
+# Outside CI: the self-timed mode's timeout cases at ss_cold and ff_hot and its sampler run at
+# ff_hot, about 30 to 40 minutes of CPU each
+self-timed: setup layout
+	signoff run signoff/sweeps/self_timed.toml
 
 # The datasheet's pictures in doc/plots, from the model and tone folders that make test leaves
 plots:

@@ -1,4 +1,10 @@
 cicada-sar converter: power-up, reset, a start-up conversion and six DC inputs
+* ngspice sets trtol to 1 for the whole circuit when it holds XSPICE 'A' devices, here the
+* bridges and d_cosim; xtrtol keeps its analog default of 7. The bridges' 100 ps edges are still
+* breakpoints. On the drawn core the seven converter codes at all four corners and the tone's
+* sixteen codes at tt came out the same as with trtol 1, the tone's power 17.34 against 17.27 uW,
+* and the converter at tt took 519 against 725 s of CPU (doc/failures.md).
+.options xtrtol=7
 .include harness.sp
 
 * the core straight on the supply
@@ -6,7 +12,7 @@ VCORE vdd vdd_core 0
 
 * Frame n samples from 2.375 + 2n us to 2.75 + 2n us, and its code is registered at
 * 4.25 + 2n us. Each input is applied at 3 us + 2n us, during the previous conversion.
-.param tramp=1u trst=2.03u
+.param tramp=1u trst=2.03u self_timed=0
 .param vd0=0.48 vd1=1.14 vd2=-1.14 vd3=0.684 vd4=-0.684 vd5=0.228 vd6=-0.228
 
 VINPSRC vinp_src 0 pwl(0 {vcm+vd0/2} 3u {vcm+vd0/2} 3.02u {vcm+vd1/2} 5u {vcm+vd1/2} 5.02u {vcm+vd2/2}

@@ -1,4 +1,6 @@
 cicada-sar converter_supply: the converter bench with VDD reaching the core through a bond wire and the grid
+* trtol as in the converter deck
+.options xtrtol=7
 .include harness.sp
 
 * Supply path: a bond wire of about 1 nH and 0.1 ohm, and about 1 ohm of on-chip grid from
@@ -9,7 +11,7 @@ RSUPPLY vdd_pad vdd_core 1.1
 
 * Frame n samples from 2.375 + 2n us to 2.75 + 2n us, and its code is registered at
 * 4.25 + 2n us. Each input is applied at 3 us + 2n us, during the previous conversion.
-.param tramp=1u trst=2.03u
+.param tramp=1u trst=2.03u self_timed=0
 .param vd0=0.48 vd1=1.14 vd2=-1.14 vd3=0.684 vd4=-0.684 vd5=0.228 vd6=-0.228
 
 VINPSRC vinp_src 0 pwl(0 {vcm+vd0/2} 3u {vcm+vd0/2} 3.02u {vcm+vd1/2} 5u {vcm+vd1/2} 5.02u {vcm+vd2/2}

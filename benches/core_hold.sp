@@ -37,7 +37,7 @@ XBCN CN_IN 0 0 VLOGIC VLOGIC CN sky130_fd_sc_hd__buf_2
 XBHIGH HIGH_IN 0 0 VLOGIC VLOGIC HIGH sky130_fd_sc_hd__buf_2
 
 XCORE VDD 0 VREF VINP VINN CLK SAMPLE CP HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH
-+ CN HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH COMP sar_core
++ CN HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH COMP 0 0 0 STROBE sar_core
 
 .control
 set num_threads=1

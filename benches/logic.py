@@ -19,6 +19,9 @@ BENCHES = {
 LOGIC_FIELDS = ["conversions", "failures", "codes_seen"]
 RESET_FIELDS = ["unknown_outputs"]
 
+# The controller bench also prints its counts for each mode, under these prefixes
+MODES = {"synchronous": "logic_synchronous", "self-timed": "logic_self_timed"}
+
 
 class BenchError(RuntimeError):
     """A bench that did not compile, did not finish or printed no readable summary."""
@@ -61,9 +64,9 @@ def parse_summary(text, prefix, fields):
     return counts
 
 
-def check_logic(counts):
+def check_logic(counts, mode=None):
     if counts["conversions"] == 0:
-        raise BenchError("the controller bench finished no conversion")
+        raise BenchError(f"the controller bench finished no {mode + ' ' if mode else ''}conversion")
     if counts["failures"] > counts["conversions"]:
         raise BenchError(f"{counts['failures']} failures in {counts['conversions']} conversions")
     if counts["codes_seen"] > 1024:
@@ -71,9 +74,15 @@ def check_logic(counts):
     return counts
 
 
-def run_bench(name, folder, sources=None):
+def mode_counts(text):
+    """The controller bench's counts of each mode, every mode with at least one conversion."""
+    return {mode: check_logic(parse_summary(text, prefix, LOGIC_FIELDS), mode) for mode, prefix in MODES.items()}
+
+
+def run_bench(name, folder, sources=None, parameters=None):
     """Compiles one bench with the kit's cell models and runs it in folder, and returns what it
-    printed. Its sources are BENCHES[name] unless given, relative to the project's root."""
+    printed. Its sources are BENCHES[name] unless given, relative to the project's root, and
+    parameters maps a top-level parameter ('module.NAME') to the value it is given."""
     sources = [ROOT / source for source in (sources or BENCHES[name])]
     for source in sources:
         if not source.is_file():
@@ -81,7 +90,9 @@ def run_bench(name, folder, sources=None):
     image = folder / f"{name}.vvp"
     image.unlink(missing_ok=True)
 
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, sources), *kit_models()],
+    overrides = [f"-P{parameter}={value}" for parameter, value in (parameters or {}).items()]
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", *overrides, "-o", str(image), *map(str, sources),
+                               *kit_models()],
                               cwd=ROOT, capture_output=True, text=True)
     (folder / f"{name}.compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0 or not image.is_file():
@@ -109,6 +120,8 @@ def main():
 
     output = run_bench("sar_ctrl_tb", folder)
     logic = check_logic(parse_summary(output, "logic", LOGIC_FIELDS))
+    for mode, counts in mode_counts(output).items():
+        print(f"logic: {mode} " + " ".join(f"{name}={counts[name]}" for name in LOGIC_FIELDS), file=sys.stderr)
     if logic["failures"]:
         failed = [line for line in output.splitlines() if line.startswith("fail:")]
         print("\n".join(failed), file=sys.stderr)

@@ -48,7 +48,7 @@ XBUFHIGH ctrl_high vss vss vddl vddl ctrl_idle sky130_fd_sc_hd__buf_2
 
 XCORE vdd vss vref vinp vinn clk sample ctrlp10 ctrlp9 ctrl_idle ctrl_idle ctrl_idle ctrl_idle
 + ctrl_idle ctrl_idle ctrl_idle ctrl_idle ctrl_idle ctrln10 ctrln9 ctrl_idle ctrl_idle ctrl_idle
-+ ctrl_idle ctrl_idle ctrl_idle ctrl_idle ctrl_idle ctrl_idle comp sar_core
++ ctrl_idle ctrl_idle ctrl_idle ctrl_idle ctrl_idle ctrl_idle comp vss vss vss strobe sar_core
 
 .control
 set num_threads=1

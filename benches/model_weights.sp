@@ -81,7 +81,7 @@ XBCP0 cp0_a vss vss vddl vddl cp0 sky130_fd_sc_hd__buf_2
 XBCN0 cn0_a vss vss vddl vddl cn0 sky130_fd_sc_hd__buf_2
 
 XCORE vdd vss vref vinp vinn vddl sample cp10 cp9 cp8 cp7 cp6 cp5 cp4 cp3 cp2 cp1 cp0
-+ cn10 cn9 cn8 cn7 cn6 cn5 cn4 cn3 cn2 cn1 cn0 comp sar_core
++ cn10 cn9 cn8 cn7 cn6 cn5 cn4 cn3 cn2 cn1 cn0 comp vss vss vss strobe sar_core
 
 * The main configuration's reltol of 1e-4 holds for this deck in the core's configuration too:
 * there, at 1e-5, every weight at tt came out within 0.001 unit of the model's run at 1e-4.

@@ -34,7 +34,7 @@ XBCTRLN CTRLN_IN 0 0 VLOGIC VLOGIC CTRLN sky130_fd_sc_hd__buf_2
 VCLK CLK_IN 0 DC {vdd}
 XBCLK CLK_IN 0 0 VLOGIC VLOGIC CLK sky130_fd_sc_hd__clkbuf_4
 XCORE VDD 0 VREF VINP VINN CLK SAMPLE CTRLP CTRLP CTRLP CTRLP CTRLP CTRLP CTRLP CTRLP CTRLP CTRLP CTRLP
-+ CTRLN CTRLN CTRLN CTRLN CTRLN CTRLN CTRLN CTRLN CTRLN CTRLN CTRLN COMP sar_core
++ CTRLN CTRLN CTRLN CTRLN CTRLN CTRLN CTRLN CTRLN CTRLN CTRLN CTRLN COMP 0 0 0 STROBE sar_core
 
 .save v(xcore.topp) v(xcore.topn)
 .options interp

@@ -27,12 +27,15 @@ def main():
     held = logs.values_at(tone, 1, times) - logs.values_at(tone, 2, times)
     sfdr = sfdr_db(held, signal_bin=SIGNAL_BIN)
 
+    print(f"sfdr_db = {sfdr:.2f}")
+    if "--tone-only" in sys.argv[1:]:
+        return
+
     droop = logs.read_waveform(folder / "sampler_droop.txt", ["time", "v(xcore.topp)"])
     start, end = logs.values_at(droop, 1, [DROOP_START_S, DROOP_START_S + DROOP_HOLD_S])
     if start < 1.0:
         raise logs.RunError(f"the raised plate sits at {start:.3f} V, so the droop run did not raise it")
 
-    print(f"sfdr_db = {sfdr:.2f}")
     print(f"droop_lsb = {abs(end - start) / LSB_V:.4f}")
 
 

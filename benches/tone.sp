@@ -1,4 +1,6 @@
 cicada-sar slow tone: 16 conversions of one period at -1 dBFS
+* trtol as in the converter deck
+.options xtrtol=7
 .include harness.sp
 
 * the core straight on the supply
@@ -6,7 +8,7 @@ VCORE vdd vdd_core 0
 
 * One period of 31.25 kHz over frames 1 to 16. Frame n samples until 2.75 + 2n us and its
 * code is registered at 4.25 + 2n us, so frames 1 to 16 run whole from 4.25 to 36.25 us.
-.param tramp=1u trst=2.03u
+.param tramp=1u trst=2.03u self_timed=0
 .param ftone=31.25k amplitude=1.0695
 
 VINPSRC vinp_src 0 sin({vcm} {amplitude/2} {ftone} 0 0 30)

@@ -8,7 +8,9 @@ that covers it. A second reading of the plan added R8, and R9 records a change m
 R10 to R18 come from a second round, in which the first cut was read and run and the plan for the
 drawn core and the model was read. R19 records a change made while the model was built. R20 to R30
 come from a third round, in which the landed design was read and run and the plan for the drawn
-arrays, the drawn core, the self-timed mode and the controller's power was read.
+arrays, the drawn core, the self-timed mode and the controller's power was read. R31 to R36 come
+from a fourth round, in which the drawn arrays were run and the self-timed plan was read again;
+R35 belongs to the integrator's behavioural model, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -246,6 +248,36 @@ arrays, the drawn core, the self-timed mode and the controller's power was read.
        most 0.25 LSB a weight) at every corner, on the weights measured on the core extracted
        whole; fault ``cdac_every_gap_strapped``, caught by ``core_weight_error``;
        tests/test_cdac_layout.py.
+   * - R28
+     - A delay chain of gates runs from VDD and is about 1.3 times faster at 1.98 V than at
+       1.62 V, while the DAC's drivers run from VREF and the MIMs follow their own corner. Sized
+       at ss_cold, it leaves the MSB step 149 mV short at -40 C, 1.98 V and slow capacitors,
+       against 104 mV of tolerance.
+     - serious
+     - The loop's delay is a replica of a DAC step: an lvt PMOS of a DAC driver charging a
+       12 x 12 um MIM from VREF, started by STEP, which leaves the controller with the raised
+       CTRL bit and passes the same buf_1 in the core. Two replicas take turns, so each starts
+       empty. The detector trips near VDD/2, which is later against VREF at high VDD. The delay
+       is 22.6 ns after the step at ss_cold and 12.2 ns at ff_cold, against the MSB's 15.5 ns to
+       half its tolerance at ss_cold, and much longer than the comparator's reset (under 1 ns).
+     - The self-timed configuration (signoff/sar_async.toml) with a fifth corner, ff_cold (ff,
+       -40 C, 1.98 V, res and cap high): rows ``settling`` (at most 0.5 of each comparison's
+       tolerance) and ``settling_last`` (at most 0.1 LSB at comparisons 11 and 12) at ss_cold and
+       ff_cold, and ``dc_codes`` at all five corners; fault ``loop_replica_small``, caught by
+       ``settling``.
+   * - R29
+     - In a noiseless transient each e-fold closer to a threshold adds only one regeneration time
+       constant, so an input placed at the threshold resolves and a timeout row passes with the
+       forcing logic never run.
+     - serious
+     - The timeout bench holds the comparator undecided itself: an ideal switch of its own holds
+       both outputs high at comparison 1, 11 or 12, with the input placed within 0.25 LSB of that
+       comparison's threshold from the measured weights, and releases it 0.5 or 1.5 ns after the
+       timeout. The controller's bench has a late-resolving comparator among its model's cases.
+     - Timeout bench of the self-timed configuration at ss_cold and ff_hot (twelve
+       registrations a frame, code within 1 LSB, every case timed out); ``logic_bench`` with
+       1,353 late frames in the self-timed mode; fault ``ctrl_strobe_both_edges``, caught by
+       ``logic_bench``.
    * - R30
      - From the kit's Liberty at tt a dfrtp_1 costs about 47 fJ a clock and a dlclkp_1 held off
        about 40 fJ, so gating every group of the controller's 51 flip-flops leaves about 15 uW of
@@ -266,3 +298,53 @@ arrays, the drawn core, the self-timed mode and the controller's power was read.
        controller's bench and reset test, ``flow_setup`` and ``flow_hold``; the converter's seven
        codes at tt, the same as before the change; fault ``ctrl_weight_swapped``, caught by
        ``logic_bench``.
+   * - R31
+     - On the drawn arrays at ss_cold the step read at comparison 7 (weight 28) still has 4.9 mV
+       left 30 ns after its CTRL edge, against 5.9 mV of tolerance, while the MSB has 4.1 mV left
+       against 104 mV. A replica of the MSB would time the loop on the wrong weight.
+     - serious
+     - The PMOS of weights 256 to 9 are sized for their drawn plate load, so every step reaches
+       half its tolerance 13.8 to 14.3 ns after its CTRL edge at ss_cold and the MSB, at 15.5 ns,
+       is the slowest step left at every corner (drawn array, extracted, comparator in reset).
+     - Rows ``settling`` and ``settling_last``, whose bench prints the comparison where the error
+       is largest (the MSB's step at both corners); the array's ``cdac_settle`` at four corners.
+   * - R32
+     - DONE from a NAND of the comparator's outputs rises before the decision has passed the SR
+       latch and its buffer, so registers clocked by it take the previous comparison's result.
+     - serious
+     - DONE sets the arbiter's GO, and GO passes two kit delay cells before STROBE leaves the
+       core. A kit latch after the SR latch closes one delay after GO, so COMP is frozen before
+       STROBE rises and cannot move under it. Every bench simulates this on the extracted core.
+       The flow does not time STROBE as a clock yet; that stands in signoff/pending.
+     - ``dc_codes`` of the self-timed configuration at five corners, on the whole extracted core
+       with the controller in d_cosim carrying the routed netlist's latest output delay at
+       ss_n40C_1v60 (4.2 ns, set explicitly).
+   * - R33
+     - A late decision lands while the forced strobe, register, raise and reset are under way, and
+       a double advance after a timeout at comparison 1 gives 344 against 512.
+     - serious
+     - GO is set by DONE or the timeout and re-armed only once the comparator is back in reset
+       with both outputs high and the timer empty, so a decision that resolves after its
+       timeout finds GO set and makes no second strobe. The timer is a slower copy of the
+       replica, from VREF, 9 to 22 ns past the 1 mV decision time at the four corners. The
+       controller registers each decision once, at the strobe's rising edge.
+     - Timeout bench at ss_cold and ff_hot (comparisons 1, 11 and 12, both polarities, released
+       0.5 and 1.5 ns after the timeout); the controller's bench with late-resolving cases.
+   * - R34
+     - A loop that begins with a fire reaches the comparator while the switches' gates are still
+       falling, and that kick costs +0.5% of gain and about -68 dBc of third harmonic.
+     - medium
+     - Each frame's loop starts with its replica's delay from LOOP rising, never with a fire.
+     - Row ``first_fire`` at five corners (from the later switch gate falling through 0.2 V to
+       the first fire, at least 1 ns); row ``sampler_sfdr`` of the self-timed configuration at
+       ff_hot, on held samples with the loop's first fire after each sampling phase.
+   * - R36
+     - A converter run costs about 20 s of CPU per simulated microsecond, and eleven settling
+       runs a corner at five corners would take CI past its CPU budget.
+     - medium
+     - One settling run a corner, with a 1 us pause after each step, at ss_cold and ff_cold;
+       the self-timed converter deck converts the six DC inputs alone after a short power-up
+       (8.85 us); the timeout cases run as one deck a corner at two corners. The mode's decks
+       need ngspice's XSPICE trtol of 1 to simulate the loop's arbiter faithfully, which about
+       doubles their cost against the synchronous decks (doc/failures.md).
+     - CI's printed wall and CPU time (README).

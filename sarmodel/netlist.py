@@ -255,7 +255,8 @@ def read_core(text, subckt="sar_core"):
         other = "n" if side == "p" else "p"
         top = f"top{side}"
         controls = {f"ctrl{side}{index}_buf": index for index in CONTROLS}
-        elsewhere = rf"top{other}|xdac{other}_\w+|x(?:cmp|sp|sn)_\w+"
+        # the self-timed loop's replica and timer MIMs sit on their own nets
+        elsewhere = rf"top{other}|xdac{other}_\w+|x(?:cmp|sp|sn)_\w+|replica_[ab]|timer"
         # The input and the switch's gate hold still while the weights switch, and the comparator's
         # nets and the other top plate are in the model's measured coupling. The comparator's own
         # clock (xcmp_clk_n) does switch, so it counts.

@@ -216,9 +216,12 @@ each and fill between them. Each array's TOP leaves its top edge on metal4, rise
 above, and runs as a 1 µm metal4 channel to the comparator's input riser on the axis, over a metal3
 VSS plane that joins both arrays' rings and beside VSS lines on metal4; the two channels are mirror
 images, so TOPP and TOPN have the same length. The switches are mirrored too, with their SAMPLE pins
-facing the comparator. The latch sits over the comparator and a short kit row over it holds the
-clock gate (or2_4), the SAMPLE buffer (buf_4) and the COMP buffer (buf_2). CLK, SAMPLE, COMP, VINP
-and VINN leave the top edge, the CTRL pins the bottom edge, VREF the left edge on metal4, and VDD and
+facing the comparator. The latch sits over the comparator and a kit row over it holds the
+clock gate (or2_1 into a mux2_4 that selects the mode's comparator clock), the SAMPLE buffer
+(buf_4), the hold latch and COMP buffer (dlxtn_1, buf_2) and the self-timed loop's kit cells. The
+loop's two replica capacitors sit right of the comparator and its timer's capacitor above the N
+switch, each with its driver below its detector, all in space that was empty, so the core kept its
+size. CLK, SAMPLE, COMP, the loop's four pins, VINP and VINN leave the top edge, the CTRL pins the bottom edge, VREF the left edge on metal4, and VDD and
 VSS run on metal5 trunks at the right and left edges with straps across the top; metal5 stays off
 the arrays. No wire that switches during a conversion comes within Magic's 8 µm coupling halo of
 either top plate: the clock and SAMPLE wiring stays above the switches and the CTRL wiring below the
@@ -232,7 +235,8 @@ metal4 over VSS shields where they pass a clock wire), and the script writes the
 | VSS | met5 | left (trunk, x -173 to -170) |
 | VREF | met4 | left (y 16.9 to 18.0) |
 | VINP, VINN | met4 | top (x -84.8 and +84.8) |
-| CLK, SAMPLE, COMP | met3 | top (x -9.9, -7.1, -2.1) |
+| CLK, SAMPLE, COMP | met3 | top (x -18.9, -11.5, -1.8) |
+| SELF_TIMED, LOOP, STEP, STROBE | met3 | top (x -21.2, +35.0, +33.6, +20.7) |
 | CTRLP10 to CTRLP0, CTRLN10 to CTRLN0 | met2 | bottom (x -159.0 to -15.0 and +157.1 to +13.1) |
 
 ![sar_core](doc/layout/sar_core.png)

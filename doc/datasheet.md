@@ -22,6 +22,7 @@ extracted whole.
 | VINP, VINN | input | Differential input, 0 to 1.2 V each around a 0.6 V common mode; full scale ±1.2 V differential, 1 LSB = 2.34 mV |
 | CLK | input | 8 MHz, 50% duty |
 | RST_N | input | Asynchronous assertion, synchronous release through a two-stage synchroniser |
+| ASYNC | input | Mode, static: high for the self-timed mode. Read only while RST_N is low |
 | CODE[9:0] | output | Offset binary, 0 at negative full scale |
 | VALID | output | High for one clock when a new CODE is registered |
 
@@ -37,8 +38,11 @@ axis; the cell spans -173.2 to 173.1 in x and -3.65 to 253.9 in y (346.3 × 257.
 | VSS | met5 | left | -173.0 to -170.0; the trunk runs the full height, and the LEF's pin covers it from y = 187 to the top edge | Ground |
 | VREF | met4 | left | strap at y = 16.9 to 18.0 | Reference of the bottom-plate drivers |
 | VINP, VINN | met4 | top | -84.8 and +84.8, 1 µm wide | Inputs, straight above each switch |
-| CLK, SAMPLE | met3 | top | -9.9, -7.1 | Clock and the controller's SAMPLE, into the core's clock gate and sample buffer |
-| COMP | met3 | top | -2.1 | Decision, from the core's output buffer |
+| CLK, SAMPLE | met3 | top | -18.9, -11.5 | Clock and the controller's SAMPLE, into the core's clock gate and sample buffer |
+| COMP | met3 | top | -1.8 | Decision, from the core's hold latch and output buffer |
+| SELF_TIMED | met3 | top | -21.2 | The controller's registered mode; selects the comparator's clock |
+| LOOP, STEP | met3 | top | +35.0, +33.6 | The controller's self-timed loop enable and step toggle, into the core's loop |
+| STROBE | met3 | top | +20.7 | One rising edge per comparison in the self-timed mode, after COMP has settled |
 | CTRLP10 to CTRLP0 | met2 | bottom | -159.0 to -15.0, 14.3 µm apart | P array's controls, into the core's buffers |
 | CTRLN10 to CTRLN0 | met2 | bottom | +157.1 to +13.1 | N array's controls, mirrored |
 
@@ -60,6 +64,20 @@ and the comparator decides on the falling edge.
 The input must have settled through its 100 Ω source by the end of cycle 3. CODE and VALID are
 registered 12 clocks (1.5 µs) after the sampling instant. RST_N holds the switches off and the bottom
 plates at VSS; two clocks after its release the first frame begins.
+
+### Self-timed mode
+
+With ASYNC high while RST_N is low, a frame takes 10 clocks (1.25 µs, 800 kS/s at 8 MHz). Cycles 0
+to 3 are the same as in the synchronous mode, and the sampling instant is again the rising edge that
+ends cycle 3. The twelve comparisons then run on a loop inside the core. The controller raises LOOP
+at that edge, and each comparison starts when a replica of a DAC step, charged from VREF and started
+by the STEP toggle that leaves the controller with the raised CTRL bit, has crossed its detector, so
+the first comparison also waits for it. The comparator's decision or, failing one, a timeout sets the
+core's arbiter, a hold latch freezes COMP and STROBE rises, and the controller registers the decision
+on that edge, raises the next weight and toggles STEP, which resets the comparator. After the twelfth
+decision LOOP falls and the comparator stays in reset until the next frame. CODE and VALID are
+registered at the edge into the next cycle 0, 6 clocks (750 ns) after the sampling instant. The frame
+is sized from the slowest corner's conversion with 20% margin (the conversion_slot row).
 
 ## Performance
 

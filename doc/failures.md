@@ -102,7 +102,17 @@ At ff_hot with VIN at 1.2 V, the gate pull-down took GATE to VSS while BOOT stil
 The stress figure of bootstrap_hold showed the cascode XMNG at 2.12 V drain to source at ss_cold with VIN at 1.2 V. With 1.62 V on its gate and 1.2 V on its drain side, the cascode conducts weakly, so the lower device emptied PULL before GATE came down. The cascode is now an 8 um lvt device over a 2 um lower device, and the figure is 1.79 V there.
 
 ## Switch stress row over 1.98 V at ff_hot
-bootstrap_stress read 2.07 V at ff_hot, where the supply itself is 1.98 V, with RELEASE lifted to 2.03 V by its wiring beside SAMPLE. SAMPLE now runs on the outer bottom track and the figure is 2.03 V. What is left is the overshoot of switching nodes past their rail at the edge of their input, through gate-drain capacitance: RELEASE and SAMPLE_N reach 2.02 V, HOLD 2.00 V, DELAY dips to -0.04 V, and the bench's own kit buffer takes the SAMPLE pin to 1.996 V. A node that switches always overshoots a little, so the row cannot be met at the corner whose supply equals its limit. It stands in signoff/pending.
+bootstrap_stress read 2.07 V at ff_hot, where the supply itself is 1.98 V, with RELEASE lifted to 2.03 V by its wiring beside SAMPLE. SAMPLE now runs on the outer bottom track and the figure is 2.03 V. What is left is the overshoot of switching nodes past their rail at the edge of their input, through gate-drain capacitance: RELEASE and SAMPLE_N reach 2.02 V, HOLD 2.00 V, DELAY dips to -0.04 V, and the bench's own kit buffer takes the SAMPLE pin to 1.996 V. A node that switches always overshoots a little, so the row cannot be met at the corner whose supply equals its limit.
+
+Three attempts are recorded against it, each at ff_hot with VIN at 1.2 V:
+
+| Attempt | Change | Figure |
+|---|---|---|
+| 1 | Boot capacitor's bottom plate grounded in the same gate delay as the gate pull-down starts (turn-off order, above) | 2.11 to 2.07 V |
+| 2 | SAMPLE moved to the outer bottom track, off RELEASE | 2.07 to 2.03 V |
+| 3 | XMPX, XMNX and XMPG resized to slow the edges that overshoot | 3 to 5 mV lower, within the figure's rounding |
+
+The row carries these records as `out_of_reach` in signoff/sar_bootstrap.toml and stays printed as unmet in signoff/pending with its best figure, 2.03 V. Its limit is unchanged.
 
 ## Supply dips reached the comparator's tail bias
 The tail-bias decoupler was a PMOS returned to VDD, so tail_bias followed VDD. A 20 mV, 20 ns VDD dip in precharge moved the next 1 mV decision at ss_cold by 0.39 ns and left 1.4 mV on tail_bias at the clock edge, and the same dip during integration moved the decision by 3.6 ns. The decoupler is now an NMOS of the same size returned to VSS, and the shifts are 0.10 and 0.07 ns with 0.28 mV left on tail_bias.
@@ -128,3 +138,12 @@ Written as `.GATE(to_zero || cycle == 4'd4 + k)` in a generate loop over the CTR
 
 ## CODE read one frame late from the routed netlist
 The activity bench first read CODE at the rising edge of VALID. In the routed netlist with the kit's unit-delay flip-flops both change 1 ns after the clock edge in the same time step, and the bench read the previous frame's CODE, so the codes stood one frame behind the ramp and one pair came out of order. The bench now reads CODE 10 ns after VALID rises. For the same reason the d_cosim shell, whose CODE and VALID now sit behind different clock gates, logs CODE with `$strobe`, at the end of the time step; the converter's seven codes at tt are the same as before.
+
+## Middle weights settled slowest on the drawn arrays
+On the drawn arrays at ss_cold, the step of weight 28 still had 4.9 mV left 30 ns after its CTRL edge, against the 5.9 mV that comparison 7 tolerates, while the MSB had 4.1 mV left against 104 mV. The drivers had been sized at about 0.022 um of PMOS a unit, but the tracks that reach the units near the array's centre add 240 fF to a 400 fF weight, so the middle weights carried the most load per micron. Harmless in a 62.5 ns half clock, it would have set the self-timed loop's delay. The PMOS of weights 256 to 9 are now sized for their drawn plate load, and every step reaches half its comparison's tolerance 13.8 to 14.3 ns after its CTRL edge at ss_cold, with the MSB at 15.5 ns the slowest (drawn array, extracted, comparator held in reset).
+
+## A timeout charged from VDD followed the supply
+The first timeout was a long PMOS charging a MIM from VDD. It ran 39.8 ns at ss_cold but 13.0 ns at ff_hot, where a 1 mV decision takes 11.6 ns, so ordinary small residues would have been forced there. The timer is now a slower copy of the settling replica, an lvt PMOS charging a MIM from VREF, and ends 21 to 48 ns after the fire across the four corners, 9 to 22 ns past the 1 mV decision time (the loop's cells alone, from the schematic).
+
+## A false strobe from a 1 ns time step
+The self-timed converter at tt read 763 for the start-up input, against 720 in the synchronous mode, although the comparator's decisions in a finer run summed to 720. With reltol 1e-3 and the harness's xtrtol of 7, ngspice carried the fire, the arbiter's a21o (whose output feeds its own input) and the SR latch through their edges in one 1 ns step. GO landed at 1.0 V with no decision, resolved back to 0, and the half-level had already gone through the delay cells as a strobe. The same frame with xtrtol 1, or with reltol 1e-4, took the decisions of a 0.1 ns step limit. The self-timed converter deck sets xtrtol to 1, which cost less CPU than reltol 1e-4 (230 against 264 s for the first frame).

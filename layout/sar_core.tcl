@@ -240,7 +240,9 @@ foreach {name instance} $row_cells {
 }
 set columns(top) $column
 set row_x(top) [expr {-0.68 - $row_column(XDONE) * $site}]
-set row_y(top) [expr {$latch_y + 4.68 + 5.0}]
+# The two replica MIMs hang below the row, so the row never comes lower than their stack needs
+# above the TOP channels, whatever the comparator's height.
+set row_y(top) [expr {max($latch_y + 4.68 + 5.0, $channel_y + 8.5 + 2 * [param XCRA l] + 15.0)}]
 foreach {name instance} $row_cells {
     if {$name ne "fill"} {
         row_place top $name $instance $row_column($instance)

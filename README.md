@@ -23,7 +23,9 @@ below it, so a wrong early decision is corrected later.
 
 A conversion takes 16 clocks of 8 MHz. The bottom plates return to VSS at cycle 0, the switches
 track during cycles 1 to 3 with the comparator held in reset, and the comparator decides at the
-falling edges of cycles 4 to 15.
+falling edges of cycles 4 to 15. A second, self-timed mode, chosen by ASYNC while reset is held,
+runs the comparisons on a loop inside the core and converts in 10 clocks (800 kS/s); see
+[Self-timed mode](#self-timed-mode).
 Full scale is ±1.2 V differential (1 LSB = 2.34 mV) around a 0.6 V common mode, with VREF =
 1.2 V.
 
@@ -181,6 +183,82 @@ comparator's 2.68 mV offset sigma (doc/mismatch.md, from `make mismatch`). The c
 bond wire and an on-chip grid (1 nH and 1.1 Ω, `make supply`, doc/supply.md, revision f0aa466) gave
 the same seven codes on the drawn core as with an ideal supply, with the core's VDD between 1.749
 and 1.837 V after reset.
+
+## Self-timed mode
+
+With ASYNC high while RST_N is held low, the controller runs a second mode. The clock still frames
+each conversion and sets the sampling instant, but the twelve comparisons run on a loop inside the
+core, so a frame takes 10 clocks instead of 16 and the converter samples at 800 kS/s from the same
+8 MHz clock. The conversion itself must fit the 6 clocks (750 ns) after sampling with 20% margin at
+every corner, which is what sets the 10 clocks; 9 would leave 625 ns against the slowest corner's
+615 ns at ss_cold.
+
+Each comparison starts when a replica of a DAC step has settled: an lvt PMOS like the array's
+drivers charges a 12 × 12 µm MIM from VREF, started by the STEP toggle that leaves the controller
+with the raised CTRL bit and passes the same buffer in the core, so the delay follows the drivers
+and capacitors rather than VDD and the controller's own delay only lengthens it. Two replicas take
+turns, one for each level of STEP, so each starts empty. A NAND of the comparator's outputs, or a
+timer (a slower copy of the replica) when no decision comes, sets the arbiter GO, which re-arms
+only when the comparator is back in reset with both outputs high. A hold latch after the SR latch
+closes one delay after GO, and STROBE rises one delay later, so COMP cannot move under the edge
+that registers it. The loop's first comparison of a frame also waits for its replica, never firing
+on the edge that opens the switches. The drivers of weights 256 to 9 were widened for their drawn
+plate load (R31), and the settling bench finds the MSB's step, which the replica
+follows, the worst at both of its corners.
+
+The mode has a configuration of its own, signoff/sar_async.toml, with the four corners and ff_cold
+(ff, -40 °C, 1.98 V, slow passives), where the loop's gates are fastest against the DAC. Its
+converter deck converts the six DC inputs on the whole extracted core with the controller in
+d_cosim, whose output delay is set to the routed netlist's latest arrival at ss_n40C_1v60 (4.2 ns).
+The settling deck drives the core's inputs itself with a 1 µs pause after each step and reads the
+remaining DAC error at each fire, at ss_cold and ff_cold. The timeout cases and the sampler in the
+mode take 30 to 40 minutes of CPU a run, so they stand in signoff/sweeps/self_timed.toml, run by
+`make self-timed` outside CI, and signoff/pending lists them as not gated by CI. The timeout bench
+measures the weights on the same netlist, places the input within 0.25 LSB of the threshold of
+comparison 1, 11 or 12, holds both comparator outputs high with an ideal switch of its own until
+0.5 or 1.5 ns after the timeout, and counts the strobes of each frame with a small fixture in
+d_cosim. The controller's bench runs both modes (4,100 self-timed conversions among them, 1,353
+frames with a late-resolving comparator), and changes ASYNC only while reset is held.
+
+| Row (limit) | Run | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| dc_codes, worst of six DC inputs after endpoint fit (≤ 2 LSB) | CI | 0.40 | 0.40 | 0.40 | 0.002 | 1.40 |
+| conversion_slot, longest conversion over the 750 ns slot (≤ 0.83) | CI | 0.500 | 0.820 | 0.794 | 0.398 | 0.414 |
+| first_fire, switch gate off to first fire (≥ 1 ns) | CI | 12.9 | 21.5 | 18.1 | 10.3 | 11.5 |
+| settling, DAC error at a fire over its tolerance (≤ 0.5) | CI |  | 0.137 |  |  | 0.318 |
+| settling_last, DAC error at comparisons 11 and 12 (≤ 0.1 LSB) | CI |  | 0.0088 |  |  | 0.0233 |
+| timeout_registrations, frames without exactly twelve strobes (0) | make self-timed |  |  |  |  |  |
+| timeout_code, worst case against its ideal code (≤ 1 LSB) | make self-timed |  |  |  |  |  |
+| timeout_forced, cases that timed out (12) | make self-timed |  |  |  |  |  |
+| sampler_sfdr in the mode at 238.3 kHz, -1 dBFS (≥ 66 dB) | make self-timed |  |  |  |  |  |
+
+The CI rows come from `.ci/run` on a clean clone of revision fc91a93 (sar_async's sign-off PASS, its
+planted fault caught), the others from `make self-timed` on a clean clone of the same revision, run
+beside it; rows left empty there had not finished when this was written. At ff_cold the +95% input
+read 1004 against 1006 at ss_cold, which is the 1.4 LSB of dc_codes there. In the synchronous mode
+the same run reproduced every row that it finished within a few hundredths of its earlier value
+(the model's SNDR 60.72 dB at tt, sampler_sfdr 93.5 to 106.2 dB, dc_codes 0.40 LSB), but not the
+tone, whose run passed its 60-minute limit (see below). The controller's
+measured power in the synchronous mode rose from 15.73 to 16.68 µW with the mode's clock
+multiplexers. Two planted faults guard the mode: loop_replica_small enters both replicas' MIMs as
+7 × 7 µm and is caught by the settling row with the layout rebuilt (3.25 of the tolerance at
+ss_cold in a single-bench run on the working tree; the CI run caught it too), and ctrl_strobe_both_edges clocks the controller's loop state on both edges of STROBE and
+is caught by the controller's bench. The flow does not time STROBE as a clock yet, and the
+integrator's behavioural model is not built; both stand in signoff/pending.
+
+### CI on fc91a93
+
+`.ci/run` on a clean clone of fc91a93 (the self-timed mode) failed. Its sign-off took 4030 s of
+wall time and 368 CPU minutes, far over the 200-minute budget, on a machine that also ran
+`make self-timed` and a second timeout run beside it (a load average of 20 to 28 on 8 cores). Two
+checks failed. The tone at tt passed its 60-minute wall-time limit, and the planted fault
+comparator_narrow_pair failed to build, because its shorter comparator left the core's replica
+capacitors no room under the kit row. The core's script now keeps the row high enough for them
+(the nominal core is unchanged, DRC and LVS pass), and that fault's build passes; the whole CI
+has not been rerun since. The mode's five converter runs are the largest new cost, about 15 CPU
+minutes each: the loop's arbiter needs ngspice's full time-step control (trtol 1), which about
+doubles a converter run against the synchronous deck (doc/failures.md), and bringing the whole
+run back under 200 CPU minutes is open.
 
 ## Layout
 

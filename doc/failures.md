@@ -147,3 +147,6 @@ The first timeout was a long PMOS charging a MIM from VDD. It ran 39.8 ns at ss_
 
 ## A false strobe from a 1 ns time step
 The self-timed converter at tt read 763 for the start-up input, against 720 in the synchronous mode, although the comparator's decisions in a finer run summed to 720. With reltol 1e-3 and the harness's xtrtol of 7, ngspice carried the fire, the arbiter's a21o (whose output feeds its own input) and the SR latch through their edges in one 1 ns step. GO landed at 1.0 V with no decision, resolved back to 0, and the half-level had already gone through the delay cells as a strobe. The same frame with xtrtol 1, or with reltol 1e-4, took the decisions of a 0.1 ns step limit. The self-timed converter deck sets xtrtol to 1, which cost less CPU than reltol 1e-4 (230 against 264 s for the first frame).
+
+## A shorter comparator left the replicas no room
+The planted fault comparator_narrow_pair draws the comparator with a 3.2 um input pair, which makes the cell shorter, and the kit row over the latch moves down with it. The core's script hangs the two replica MIMs below that row and stops when they would come within 8.5 um of the TOP channels, so the fault's layout build failed in CI and the fault counted as not caught. The row now sits at least as high as the replicas' stack needs above the channels, which leaves the nominal core as it was (346.30 x 257.58 um, DRC and LVS clean), and the fault's layout builds again.

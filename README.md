@@ -227,14 +227,18 @@ frames with a late-resolving comparator), and changes ASYNC only while reset is 
 | first_fire, switch gate off to first fire (≥ 1 ns) | CI | 12.9 | 21.5 | 18.1 | 10.3 | 11.5 |
 | settling, DAC error at a fire over its tolerance (≤ 0.5) | CI |  | 0.137 |  |  | 0.318 |
 | settling_last, DAC error at comparisons 11 and 12 (≤ 0.1 LSB) | CI |  | 0.0088 |  |  | 0.0233 |
-| timeout_registrations, frames without exactly twelve strobes (0) | make self-timed |  |  |  |  |  |
-| timeout_code, worst case against its ideal code (≤ 1 LSB) | make self-timed |  |  |  |  |  |
-| timeout_forced, cases that timed out (12) | make self-timed |  |  |  |  |  |
-| sampler_sfdr in the mode at 238.3 kHz, -1 dBFS (≥ 66 dB) | make self-timed |  |  |  |  |  |
+| timeout_registrations, frames without exactly twelve strobes (0) | make self-timed | | failed | | 0 | |
+| timeout_code, worst case against its ideal code (≤ 1 LSB) | make self-timed | | failed | | 1 | |
+| timeout_forced, cases that timed out (12) | make self-timed | | failed | | 12 | |
+| sampler_sfdr in the mode at 238.3 kHz, -1 dBFS (≥ 66 dB) | make self-timed | | | | timed out | |
 
 The CI rows come from `.ci/run` on a clean clone of revision fc91a93 (sar_async's sign-off PASS, its
 planted fault caught), the others from `make self-timed` on a clean clone of the same revision, run
-beside it; rows left empty there had not finished when this was written. At ff_cold the +95% input
+beside it. In that run the timeout bench at ff_hot met its three rows (twelve strobes in every frame,
+codes within 1 LSB, all twelve cases timed out, 2683 s of CPU), but at ss_cold ngspice stopped with
+"timestep too small" at 3.94 µs, and the sampler run passed its 60-minute limit on the loaded
+machine. A single-bench run of the same sampler deck on the working tree before that commit gave
+85.69 dB at ff_hot, and the timeout bench on the schematic core met its rows at ss_cold. At ff_cold the +95% input
 read 1004 against 1006 at ss_cold, which is the 1.4 LSB of dc_codes there. In the synchronous mode
 the same run reproduced every row that it finished within a few hundredths of its earlier value
 (the model's SNDR 60.72 dB at tt, sampler_sfdr 93.5 to 106.2 dB, dc_codes 0.40 LSB), but not the

@@ -30,6 +30,10 @@ OFFSET_LSB = 0.25
 COMPARISONS = 12
 # where each held comparison's threshold is looked for, as a differential input
 CENTRES_V = {1: 0.0, 11: 0.3, 12: -0.3}
+# A timeout registers the SR latch's previous state, the decision before the held one, so the
+# late steps are placed after a 1 and after a 0 to force both values. At comparison 1 it is the
+# last decision of the frame before.
+PREVIOUS = {1: None, 11: 1, 12: 0}
 # the warm-up frame converts an input far from every threshold
 WARM_UP_V = 0.48
 
@@ -47,10 +51,6 @@ CLOCK_S = 125e-9
 SAMPLE_END_S = 2.75e-6
 INPUT_AT_S = 3e-6
 INPUT_RAMP_S = 20e-9
-# Steps of up to 2.6 ns crossed a decision at reltol 1e-3, and GO then rose before DONE or
-# TIMEOUT, or the hold latch closed before the new decision reached COMP. A 0.2 ns step limit
-# gave the same event order as reltol 1e-4 at a little less CPU.
-MAX_STEP_S = 0.2e-9
 
 
 def frame_clocks():
@@ -75,7 +75,7 @@ def plan_cases(parameters):
     """The twelve cases in frame order, each with its threshold, input and ideal code."""
     cases = []
     for comparison in HELD:
-        found = timeout.threshold(parameters, comparison, CENTRES_V[comparison])
+        found = timeout.threshold(parameters, comparison, CENTRES_V[comparison], previous=PREVIOUS[comparison])
         for polarity in POLARITIES:
             applied = found.input_v + polarity * OFFSET_LSB * LSB_V
             for release in RELEASES_NS:
@@ -135,8 +135,7 @@ def stimulus(cases, frame_s):
     stop = SAMPLE_END_S + len(inputs) * frame_s + 20e-9
     held = [f".meas tran vin_s{frame} find par('v(vinp)-v(vinn)') at={SAMPLE_END_S - 10e-9 + frame * frame_s:.6e}"
             for frame in range(len(inputs))]
-    run = f".tran 1n {stop:.6e} 0 {MAX_STEP_S:.3e}"
-    return "\n".join(["* cases", *sources, "", run, "", "* held inputs", *held, ""])
+    return "\n".join(["* cases", *sources, "", f".tran 1n {stop:.6e}", "", "* held inputs", *held, ""])
 
 
 def write_deck(folder, settings, cases, frame_s):

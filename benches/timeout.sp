@@ -1,10 +1,12 @@
 cicada-sar self-timed mode: the comparator held undecided until its timeout, one case a frame
 
-* Full time-step control around the XSPICE devices. With the harness's xtrtol=7 the solver took
-* 1 ns steps through a decision, GO, the hold latch's gate and STROBE alike, so the order of
-* COMP and STROBE came from the integrator (one input gave codes 600 and 717 in two runs at
-* ss_cold). ngspice keeps the first xtrtol it reads, so this line comes before the harness, and
-* benches/timeout.py checks the run's log for trtol 1. It costs about 1.7 times the CPU.
+* Full time-step control, at the configuration's reltol of 1e-4 and trtol 1 around the XSPICE
+* devices. With the converter deck's reltol of 1e-3 and the harness's xtrtol=7 the solver took
+* steps of 1 to 2.6 ns through a decision, so GO could rise before DONE or TIMEOUT and the hold
+* latch could close before the new decision reached COMP (one input gave codes 600 and 717 in
+* two runs at ss_cold). A 0.2 ns step limit instead ended in a too-small time step at ff_hot.
+* ngspice keeps the first xtrtol it reads, so this line comes before the harness, and
+* benches/timeout.py checks the run's log for trtol 1.
 .options xtrtol=1
 .include harness.sp
 
@@ -31,8 +33,5 @@ ABRIDGEHOLD [hold_d] [hold] hold_analog
 .model hold_switch sw vt={vdd/2} vh=0.05 ron=10 roff=1e12
 SHOLDP outp vdd_core hold 0 hold_switch
 SHOLDN outn vdd_core hold 0 hold_switch
-
-* The converter deck's looser reltol holds here too.
-.options reltol=1e-3
 
 .end

@@ -85,9 +85,10 @@ def ideal_code(params, input_v):
     return int(model.convert(params, params.vcm + input_v / 2, params.vcm - input_v / 2, zero, zero))
 
 
-def threshold(params, comparison, centre_v, span_lsb=SEARCH_SPAN_LSB):
+def threshold(params, comparison, centre_v, span_lsb=SEARCH_SPAN_LSB, previous=None):
     """The threshold of comparison 1 to 12 within span_lsb of centre_v whose earlier comparisons
-    are furthest from their own thresholds.
+    are furthest from their own thresholds, and whose comparison before it decided previous
+    (0 or 1) when that is given.
 
     The residue at a comparison rises with the input at unit slope as long as the earlier
     decisions stay, so each point of a fine grid gives a candidate, which is kept when the
@@ -106,12 +107,15 @@ def threshold(params, comparison, centre_v, span_lsb=SEARCH_SPAN_LSB):
         decisions, values = residues(params, candidate + offsets)
         if not (np.all(decisions[:index] == decisions[:index, :1]) and values[index, 1] < 0 < values[index, 2]):
             continue
+        if previous is not None and index and decisions[index - 1, 0] != bool(previous):
+            continue
         margin = float(np.min(np.abs(values[:index, 0])) / LSB_V) if index else float("inf")
         key = (margin, -abs(candidate - centre_v))
         if best is None or key > best[0]:
             best = (key, Threshold(comparison, float(candidate) + 0.0, margin))
     if best is None:
-        raise ValueError(f"no threshold of comparison {comparison} within {span_lsb} LSB of {centre_v:+.4f} V")
+        raise ValueError(f"no threshold of comparison {comparison} within {span_lsb} LSB of {centre_v:+.4f} V"
+                         + ("" if previous is None else f" after a decision of {previous}"))
     return best[1]
 
 
@@ -134,7 +138,7 @@ def read_frames(text):
 # Deck edits
 
 def _statement(text, name, keyword=False):
-    """Span of the one statement (with its continuation lines) whose first token is name."""
+    """Every statement (with its continuation lines) whose first token is name."""
     head = re.escape(name) + (r"\s+" if keyword else r"\b")
     pattern = re.compile(rf"^[ \t]*{head}.*(?:\n[ \t]*\+.*)*", re.I | re.M)
     return list(pattern.finditer(text))

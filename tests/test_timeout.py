@@ -84,6 +84,14 @@ def test_late_threshold_splits_the_codes(comparison, centre):
     assert above - below == 1
 
 
+@pytest.mark.parametrize("previous", [0, 1])
+def test_threshold_after_a_given_decision(previous):
+    parameters = exact(alpha=0.984)
+    found = timeout.threshold(parameters, 12, -0.3, previous=previous)
+    decisions, _ = timeout.residues(parameters, np.array([found.input_v]))
+    assert decisions[10, 0] == bool(previous)
+
+
 def test_threshold_out_of_range_comparison():
     with pytest.raises(ValueError, match="comparison 13"):
         timeout.threshold(exact(), 13, 0.0)

@@ -238,7 +238,11 @@ beside it. In that run the timeout bench at ff_hot met its three rows (twelve st
 codes within 1 LSB, all twelve cases timed out, 2683 s of CPU), but at ss_cold ngspice stopped with
 "timestep too small" at 3.94 µs, and the sampler run passed its 60-minute limit on the loaded
 machine. A single-bench run of the same sampler deck on the working tree before that commit gave
-85.69 dB at ff_hot, and the timeout bench on the schematic core met its rows at ss_cold. At ff_cold the +95% input
+85.69 dB at ff_hot, and the timeout bench on the schematic core met its rows at ss_cold. After that
+run the timeout bench dropped its 0.2 ns step limit, which had ended in the too-small time step,
+for the configuration's reltol of 1e-4 with trtol 1, and now places the cases at comparisons 11
+and 12 after a decision of 1 and of 0, so a forced decision takes each value; that version has
+passed its unit tests but has not been run on the extracted core. At ff_cold the +95% input
 read 1004 against 1006 at ss_cold, which is the 1.4 LSB of dc_codes there. In the synchronous mode
 the same run reproduced every row that it finished within a few hundredths of its earlier value
 (the model's SNDR 60.72 dB at tt, sampler_sfdr 93.5 to 106.2 dB, dc_codes 0.40 LSB), but not the

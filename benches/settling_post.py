@@ -5,9 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sarmeas import logs  # noqa: E402
-
-LSB = 2.4 / 1024  # V, differential
+from sarmeas import LSB_V, logs  # noqa: E402
 
 # error tolerated at comparisons 2 to 12 (V on the top plates); 11 and 12 tolerate none
 TOLERANCE = {2: 104e-3, 3: 57e-3, 4: 34e-3, 5: 20e-3, 6: 10.5e-3, 7: 5.9e-3, 8: 3.5e-3,
@@ -30,8 +28,8 @@ def main():
                 worst_fraction, worst_comparison = fraction, comparison
         else:
             print(f"comparison {comparison}: fired {delay:.1f} ns after its step, error {error * 1e3:.3f} mV, "
-                  f"{error / LSB:.3f} LSB")
-            worst_zero = max(worst_zero, error / LSB)
+                  f"{error / LSB_V:.3f} LSB")
+            worst_zero = max(worst_zero, error / LSB_V)
     print(f"settle_fraction = {worst_fraction:.4f}")
     print(f"settle_comparison = {worst_comparison}")
     print(f"settle_zero_lsb = {worst_zero:.4f}")

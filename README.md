@@ -53,7 +53,7 @@ corner. Corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C), ss_hot (1.62 
 | Row (limit) | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | dc_codes, worst of six DC inputs after endpoint fit (≤ 2 LSB) | extracted core | 0.40 | 0.40 | 0.40 | 0.002 |
-| startup, first conversion after power-up (≤ 2 LSB) | extracted core | 0.13 | 0.29 | 0.29 | 0.02 |
+| startup, first conversion after power-up, RST_N released 1.03 µs after the supplies (≤ 2 LSB) | extracted core | 0.13 | 0.29 | 0.29 | 0.02 |
 | Gain error, untrimmed (%) | extracted core | +1.87 | +1.67 | +1.67 | +2.28 |
 | range_margin, ±95% codes from the ends (≥ 12 LSB) | extracted core | 16 | 17 | 17 | 14 |
 | vtop_min, lowest top plate after reset (≥ -0.1 V) | extracted core | 0.021 | 0.0007 | 0.023 | 0.018 |

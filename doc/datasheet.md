@@ -21,7 +21,7 @@ extracted whole.
 | VREF | input | 1.2 V reference; it feeds only the bottom-plate drivers and must be held within 10 Ω |
 | VINP, VINN | input | Differential input, 0 to 1.2 V each around a 0.6 V common mode; full scale ±1.2 V differential, 1 LSB = 2.34 mV |
 | CLK | input | 8 MHz, 50% duty |
-| RST_N | input | Asynchronous assertion, synchronous release through a two-stage synchroniser |
+| RST_N | input | Asynchronous assertion, synchronous release through a two-stage synchroniser. Hold low for at least 1 µs after VDD and VREF have reached their levels (see Timing) |
 | ASYNC | input | Mode, static: high for the self-timed mode. Read only while RST_N is low |
 | CODE[9:0] | output | Offset binary, 0 at negative full scale |
 | VALID | output | High for one clock when a new CODE is registered |
@@ -64,6 +64,13 @@ and the comparator decides on the falling edge.
 The input must have settled through its 100 Ω source by the end of cycle 3. CODE and VALID are
 registered 12 clocks (1.5 µs) after the sampling instant. RST_N holds the switches off and the bottom
 plates at VSS; two clocks after its release the first frame begins.
+
+After power-up, RST_N must stay low for at least 1 µs once VDD and VREF have reached their levels,
+so that the comparator's bias has settled before the first sampling instant. The startup row is
+measured with RST_N released 1.03 µs after a 1 µs ramp of the supplies. An earlier release fails at
+ss_cold. In converter runs on the extracted core outside sign-off, a release 50 ns after the
+supplies gave a wrong first code in the synchronous mode, and a release 0.3 µs after them gave a
+wrong first code in the self-timed mode.
 
 ### Self-timed mode
 
